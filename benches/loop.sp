@@ -1,0 +1,163 @@
+alnsmc loop: analog loop gain from 0.04 mA to full analog current, array frozen at zero units
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/buffer.spice
+.include ../circuits/pass_device.spice
+.include ../circuits/power_array.spice
+
+vsupply vin 0 {vdd}
+
+* reference, as an on-chip ladder would feed it
+vreference reference 0 {vref}
+rreference reference vref 2k
+creference vref 0 1p
+
+* analog loop, built exactly as analog_loop
+* The loop is broken at the OTA's vreg input: it is a gate, so the break loads nothing.
+xbias vin 0 nbias bias
+xota vin 0 vref sense amp nbias ota
+xbuf vin 0 amp gate nbias buffer
+xpass vin gate vreg pass_device
+xw1 gate 0 cparasitic c=30f
+xw2 amp 0 cparasitic c=5f
+xw3 nbias 0 cparasitic c=20f
+xw4 vreg 0 cparasitic c=10f
+
+* loop break: closed at DC, open at AC
+lbreak vreg sense 1e9
+cbreak sense inject 1
+vinject inject 0 dc 0 ac 1
+
+* power array frozen at zero units
+xarray vin 0 vreg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 power_array
+
+* load: 1 nF with 50 mOhm and a DC current
+resr vreg cap 50m
+cload cap 0 1n
+iload vreg 0 dc 0.1m
+
+.csparam vref={vref} dz={dz}
+
+.control
+set num_threads=1
+
+* full analog current: the load that pulls vreg to the lower dead-zone edge
+dc iload 0 30m 20u
+let edge = vref - dz
+meas dc full when v(vreg)=edge fall=1
+let full_ma = full*1e3
+echo "full_ma = $&full_ma"
+
+* Results live in the const plot, since every ac run opens a plot of its own.
+setplot const
+let full = dc1.full
+let loads = vector(9)
+let loads[0] = 0.04e-3
+let loads[1] = 0.1e-3
+let loads[2] = 0.3e-3
+let loads[3] = 1e-3
+let loads[4] = 0.25*full
+let loads[5] = 0.5*full
+let loads[6] = 0.75*full
+let loads[7] = 0.9*full
+let loads[8] = full
+let k = 0
+let pm_worst = 1000
+let fu_worst = 0
+let fu_max = 0
+let ota_pole = 1e15
+let gate_pole = 1e15
+let adaptive = 0
+let misses = 0
+let fu_full = 0
+let adaptive_full = 0
+let gain_adaptive = 0
+let vreg_op = 0
+let load = 0
+
+* loop gain over the load range, light to full
+while k < length(loads)
+  let const.load = loads[k]
+  alter iload dc = $&load
+
+  * adaptive sink loop gain: sense gm through its mirror, against the conductance at the pass gate
+  op
+  let g_sense = @n.xbuf.xms.nsg13_lv_pmos[gm]
+  let g_diode = @n.xbuf.xmd.nsg13_lv_nmos[gm] + @n.xbuf.xmd.nsg13_lv_nmos[gds] + @n.xbuf.xms.nsg13_lv_pmos[gds]
+  let g_mirror = @n.xbuf.xma.nsg13_lv_nmos[gm]
+  let g_node = @n.xbuf.xmf.nsg13_lv_nmos[gm] + @n.xbuf.xmf.nsg13_lv_nmos[gds] + @n.xbuf.xmfix.nsg13_lv_nmos[gds] + @n.xbuf.xma.nsg13_lv_nmos[gds]
+  let const.gain_adaptive = g_sense*g_mirror/(g_diode*g_node)
+  let const.vreg_op = v(vreg)
+  if gain_adaptive > adaptive
+    let const.adaptive = gain_adaptive
+  end
+
+  ac dec 40 1e3 1e10
+
+  let loop_gain = -v(vreg)/v(sense)
+  let loop_db = db(loop_gain)
+  let loop_phase = cph(loop_gain)*180/pi
+  let ota_db = db(v(amp)/v(sense))
+  let ota_3db = ota_db[0] - 3
+  let gate_db = db(v(gate)/v(amp))
+  let gate_3db = gate_db[0] - 3
+  let fu = -1
+  let phase = -1000
+  let pole = -1
+  let gpole = -1
+  meas ac fu when loop_db=0 fall=1
+  meas ac phase find loop_phase at=fu
+  meas ac pole when ota_db=ota_3db fall=1
+  meas ac gpole when gate_db=gate_3db fall=1
+  if fu < 0
+    let const.misses = const.misses + 1
+  end
+  let pm = 180 + phase
+  if k = length(loads) - 1
+    let const.fu_full = fu
+    let const.adaptive_full = gain_adaptive
+  end
+
+  echo "point: load $&load A, vreg $&vreg_op V, fu $&fu Hz, pm $&pm deg, OTA pole $&pole Hz, gate pole $&gpole Hz, adaptive gain $&gain_adaptive"
+
+  if pm < const.pm_worst
+    let const.pm_worst = pm
+    let const.fu_worst = fu
+  end
+  if fu > const.fu_max
+    let const.fu_max = fu
+  end
+  if pole < const.ota_pole
+    let const.ota_pole = pole
+  end
+  if gpole < const.gate_pole
+    let const.gate_pole = gpole
+  end
+  let const.k = k + 1
+end
+
+* results
+* adaptive_gain is the worst over the load points, adaptive_full_gain the one at full analog current.
+let fu_mhz = const.fu_worst/1e6
+let fu_full_mhz = const.fu_full/1e6
+let fu_max_mhz = const.fu_max/1e6
+let ota_pole_mhz = const.ota_pole/1e6
+let gate_pole_mhz = const.gate_pole/1e6
+if const.misses = 0
+  echo "pm_deg = $&const.pm_worst"
+else
+  echo "loop gain never crosses unity at $&const.misses load points"
+end
+echo "fu_mhz = $&fu_mhz"
+echo "fu_full_mhz = $&fu_full_mhz"
+echo "fu_max_mhz = $&fu_max_mhz"
+echo "ota_pole_mhz = $&ota_pole_mhz"
+echo "gate_pole_mhz = $&gate_pole_mhz"
+echo "adaptive_gain = $&const.adaptive"
+echo "adaptive_full_gain = $&const.adaptive_full"
+.endc
+.end

@@ -1,0 +1,26 @@
+alnsmc ripple: 5 mA held for 200 clock cycles
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
+.param t_ramp=100n t_release=500n t_load=600n t_start=1000n t_stop={t_start+200/fclk}
+.include fixture.spice
+
+iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} 0.1m {t_load} 0.1m {t_load+1n} 5m)
+
+.csparam vdd={vdd} t_start={t_start} t_stop={t_stop}
+.save v(vreg) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7)
++ v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15)
+
+.control
+set num_threads=1
+tran 20p $&t_stop 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(vreg) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15)
+echo "vdd $&vdd" > ripple.params
+echo "t_start $&t_start" >> ripple.params
+echo "t_stop $&t_stop" >> ripple.params
+rusage time
+.endc
+.end

@@ -1,0 +1,32 @@
+alnsmc static: staircase from 0.1 to 10 mA, array frozen on each level
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
+.param t_ramp=100n t_release=500n t_first=750n t_level=250n t_stop={t_first+10*t_level}
+.include fixture.spice
+
+* 1 mA a level, each reached with a 10 ns ramp and held for 250 ns
+iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} 0.1m {t_first} 0.1m {t_first+0*t_level+10n} 1m {t_first+1*t_level} 1m {t_first+1*t_level+10n} 2m {t_first+2*t_level} 2m {t_first+2*t_level+10n} 3m {t_first+3*t_level} 3m {t_first+3*t_level+10n} 4m {t_first+4*t_level} 4m {t_first+4*t_level+10n} 5m {t_first+5*t_level} 5m {t_first+5*t_level+10n} 6m {t_first+6*t_level} 6m {t_first+6*t_level+10n} 7m {t_first+7*t_level} 7m {t_first+7*t_level+10n} 8m {t_first+8*t_level} 8m {t_first+8*t_level+10n} 9m {t_first+9*t_level} 9m {t_first+9*t_level+10n} 10m {t_first+10*t_level} 10m)
+
+.csparam vdd={vdd} fclk={fclk} t_first={t_first} t_level={t_level} t_stop={t_stop}
+.save v(vreg) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7)
++ v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15)
+
+.control
+set num_threads=1
+tran 20p $&t_stop 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata static.txt v(vreg) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15)
+echo "vdd $&vdd" > static.params
+echo "fclk $&fclk" >> static.params
+let level = 0
+while level le 10
+  let end = t_first + level*t_level
+  echo "t_end$&level $&end" >> static.params
+  let level = level + 1
+end
+rusage time
+.endc
+.end

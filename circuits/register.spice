@@ -1,0 +1,19 @@
+* register: shift_register under d_cosim, with bridges to and from the analog nets
+
+.subckt register vin vss clk rst_n up down on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15
+
+* Inputs, sliced near half the supply
+ain [rst_n clk up down] [d_rst_n d_clk d_up d_down] register_in
+.model register_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=20p fall_delay=20p)
+
+* Logic
+* d_cosim takes index 0 of a vector as its most significant bit, so the outputs run from on15 down.
+* Its own output delay defaults to 1 ns, half a clock period, and is set to 20 ps.
+alogic [d_rst_n d_clk d_up d_down] [d_on15 d_on14 d_on13 d_on12 d_on11 d_on10 d_on9 d_on8 d_on7 d_on6 d_on5 d_on4 d_on3 d_on2 d_on1 d_on0] register_logic
+.model register_logic d_cosim(simulation="$ROOT/build/rtl/register_cosim.so" delay=20p)
+
+* Outputs
+aout [d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_on8 d_on9 d_on10 d_on11 d_on12 d_on13 d_on14 d_on15] [on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15] register_out
+.model register_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
+
+.ends register

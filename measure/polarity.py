@@ -1,0 +1,38 @@
+"""Digital loop polarity and latency: units counted up below the dead-zone and down above it."""
+
+from .bench import main, need
+from .waveform import MeasureError, column, unit_count
+
+
+def compute(table, params):
+    supply, release, switch = need(params, "vdd", "t_release", "t_switch")
+    time = table["time"]
+    counts = unit_count(table, supply)
+    at = lambda moment: counts[min(range(len(time)), key=lambda row: abs(time[row] - moment))]
+    gate = column(table, "v(xdut.xarray.xu0.gate)")
+    turned_on = falling(time, gate, supply / 2, release)
+    if turned_on is None:
+        raise MeasureError("the first unit's gate never fell")
+    edges = [moment for moment in crossings(time, column(table, "v(clk)"), supply / 2) if moment <= turned_on]
+    if not edges:
+        raise MeasureError("no falling clock edge before the first unit turned on")
+    return {
+        "count_up": at(switch) - at(release),
+        "count_down": at(switch) - counts[-1],
+        "gate_delay_ns": (turned_on - edges[-1]) * 1e9,
+    }
+
+
+def crossings(time, values, level):
+    """Times at which the signal falls through level."""
+    return [time[row - 1] + (time[row] - time[row - 1]) * (values[row - 1] - level) / (values[row - 1] - values[row])
+            for row in range(1, len(time)) if values[row - 1] > level >= values[row]]
+
+
+def falling(time, values, level, start):
+    later = [moment for moment in crossings(time, values, level) if moment >= start]
+    return later[0] if later else None
+
+
+if __name__ == "__main__":
+    main("polarity", compute)

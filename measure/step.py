@@ -1,0 +1,28 @@
+"""Load step 0.1 to 10 mA: recovery into the dead-zone, array frozen, droop."""
+
+from .bench import main, need
+from .waveform import column, entries, highest, last_entry, last_move, minimum, moves, unit_count
+
+
+def compute(table, params):
+    vref, dz, supply, start = need(params, "vref", "dz", "vdd", "t_step")
+    time, vreg = table["time"], column(table, "v(vreg)")
+    counts = unit_count(table, supply)
+    low, high = vref - dz, vref + dz
+    found = entries(time, vreg, low, high, start)
+    settled = last_entry(time, vreg, low, high, start)
+    frozen = last_move(time, counts, start)
+    return {
+        "recovery_ns": (settled - start) * 1e9,
+        "frozen_ns": (frozen - start) * 1e9,
+        "droop_mv": (vref - minimum(time, vreg, start, time[-1])) * 1e3,
+        "first_entry_ns": ((found[0] if found else settled) - start) * 1e9,
+        "entries": len(found),
+        "max_units": highest(counts, time, start),
+        "moves": moves(time, counts, start, time[-1]),
+        "final_units": counts[-1],
+    }
+
+
+if __name__ == "__main__":
+    main("step", compute)
