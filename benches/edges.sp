@@ -8,8 +8,8 @@ Dead-zone edges: trip points and threshold kickback of both comparators
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
 .param tper={1/fclk}
 
-* ramp: 80 ns for the threshold nodes to settle, then 32 mV in 300 ns (0.21 mV a clock)
-.param span=16m tstart=80n tramp=300n tstop=390n
+* ramp: 60 ns for the threshold nodes to settle, then 40 mV in 250 ns (0.32 mV a clock)
+.param span=20m tstart=60n tramp=250n tstop=320n
 
 * supplies, comparators apart from their buffers
 vcomp vcomp 0 {vdd}
@@ -82,8 +82,8 @@ let shigh = (v(xhigh.on) + v(xhigh.op) - abs(v(xhigh.on) - v(xhigh.op)))/2
 let klow = 0
 let khigh = 0
 let count = 0
-let cycle = 45
-while cycle < 190
+let cycle = 35
+while cycle < 150
   meas tran kl find v(thl) when slow=$&half fall=$&cycle
   meas tran kh find v(thh) when shigh=$&half fall=$&cycle
   let klow = klow + kl

@@ -69,6 +69,7 @@ let j = 0
 while j < 17
   let t_from = (j + 0.6)*t_step
   let t_to = (j + 1)*t_step - 10p
+  let plateau = -1
   meas tran plateau avg i(varray) from=$&t_from to=$&t_to
   let plateaus[j] = plateau
   let j = j + 1

@@ -1,24 +1,28 @@
-* Clocked window comparator: StrongARM latch and NAND SR latch
+* Clocked comparator: StrongARM latch, isolating buffers and NAND SR latch
 
 .subckt comparator vin vss clk inp inn out
 
-* clock and input wiring
+* wire loads
 xwclk clk vss cparasitic c=5f
 xwinp inp vss cparasitic c=3f
 xwinn inn vss cparasitic c=3f
 
-* tail
-xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* Weak tail on purpose: it holds the tail node up, so the input pair stays in
+* weak inversion and saturation while the latch resolves. A full-size switch
+* let the latch pairs decide alone (about 10 mV sigma).
+xtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, sized for offset (about 2 mV sigma per 12 um2 of gate)
-xinp dp inp tail vss sg13_lv_nmos w=8u l=1.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xinn dn inn tail vss sg13_lv_nmos w=8u l=1.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* input pair, 8 um2 each for about 2 mV sigma; W/L of 128 for high gm/Id
+xinp dp inp tail vss sg13_lv_nmos w=32u l=0.25u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xinn dn inn tail vss sg13_lv_nmos w=32u l=0.25u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
-* cross-coupled pairs
+* NMOS latch pair, 1 um2 each to keep its offset small
 xlatp on op dp vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xlatn op on dn vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xlpp on op vin vin sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlpn op on vin vin sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS latch pair
+xlpp on op vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlpn op on vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * precharge
 xpon on clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -26,14 +30,26 @@ xpop op clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xpdp dp clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdn dn clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* SR latch: on low sets out, op low resets it
-xsp1 out on vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Buffers between latch and SR latch. The NAND inputs load on and op by an
+* amount that follows the stored state, which gave over 10 mV of hysteresis
+* when they were driven directly.
+xbn1 onb on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbp1 onb on vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbn2 ons onb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbp2 ons onb vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbn3 opb op vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbp3 opb op vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbn4 ops opb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbp4 ops opb vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* SR latch: on low sets out, op low clears it
+xsp1 out ons vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp2 out outb vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn1 out on sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn1 out ons sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsn2 sn outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrp1 outb op vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp1 outb ops vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp2 outb out vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrn1 outb op rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrn1 outb ops rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrn2 rn out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends comparator

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Reviewers worked concrete cases through it by
+hand, with no circuit simulation, and each finding below names the failing case, how bad it is, what was
+changed and the deck or test that now covers it. Findings R1 to R10 came from the first review of the plan.
+S1 to S4 came from a second reading of the plan and the specification and were then checked on the circuit.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - First load step at any corner. Inverters between the comparators and the register turned up and
+       down over, so the digital loop was positive feedback and the array emptied below the window.
+     - fatal
+     - sg13g2_buf_1 between each comparator and the register; up is high when vreg < vthl.
+     - benches/polarity.sp holds vreg 50 mV below V_REF for 10 cycles, then 50 mV above. Rows polarity_up
+       and polarity_down need at least 8 units in each direction. The hold is through 0.1 ohm, not a
+       weak pull, because the units and pass device source up to 40 mA and would override it.
+   * - R2
+     - ff_cold, step and 5 mA. d_cosim's own output delay defaults to 1 ns, so units moved a cycle late
+       and the array limit-cycled.
+     - serious
+     - delay=20p on the d_cosim card and 20 ps on every bridge.
+     - Row unit_latency (polarity.gate_delay_ns, at most 0.3 ns at every corner); step and ripple benches.
+   * - R3
+     - First cycle after an exit. The kit's clock gate latches while clk is low, for rising-edge
+       flip-flops, so each falling edge was gated by the previous decision.
+     - serious
+     - Clock gate for falling-edge flip-flops: latch transparent while clk is high, gated clock =
+       clk OR NOT enable. Hold on neither or both. Asynchronous reset.
+     - tests/rtl/register_tb.sv (the up, up, neither, neither, down, neither sequence with inputs moving
+       0.6 ns after each rising edge, checked cycle by cycle against tests/rtl/register_model.sv), run by
+       the rtl bench (rows logic_bench and logic_reset) and by tests/test_rtl_bench.py, which also
+       plants the R3 gate in a copy and expects failures.
+   * - R4
+     - ff corners at full analog current. A 20 uA OTA tail could drive only about 11 fF, while a
+       weak-inversion follower for 120 uA loaded it with 22 to 60 fF, so the OTA pole fell to 15 to
+       50 MHz and the phase margin to 18 to 43 degrees.
+     - fatal
+     - OTA output budgeted at 40 fF with the follower, tail about 120 uA, follower at most 50 uA.
+     - benches/loop.sp prints ota_pole_mhz with the real follower as load, and pm_deg at every corner.
+   * - R5
+     - ff_cold, 5 mA. A unit moves about 1.1 ns after its decision and the next decision comes 0.9 ns
+       later, so two units can be in flight. The planned loop gain swung vreg 40 mV for two units.
+     - serious
+     - Error budget split for two units in flight: edges 7 mV each, OTA offset 4 mV, ripple 4 mV and
+       24 mV of analog swing.
+     - Moves counted by the ripple and step benches (ripple.moves, step.moves).
+   * - R6
+     - tt, edges bench with the 2 kOhm and 1 pF threshold feed. StrongARM kickback of about 4 fC per
+       square micron of input gate shifted both edges by about 5 mV.
+     - fatal
+     - 10 pF of MIM on vthl and on vthh inside the IP.
+     - benches/edges.sp prints low_kick_mv and high_kick_mv without mismatch and the 30-sample rows
+       edge_low and edge_high.
+   * - R7
+     - ff_hot and ss_hot, pass_ratio. The pass gate can only fall to the OTA floor less the follower's
+       V_GS, 0.25 to 0.4 V, so a pass device sized for a 0.1 V floor fell short.
+     - serious
+     - Pass device sized at ff_hot against the real floor.
+     - benches/units.sp drives the pass gate through the real OTA and follower and prints
+       pass_floor_v and pass_ratio at every corner.
+   * - R8
+     - ss_hot, 0.1 to 10 mA step. The array counts on while vreg climbs back, reaches all sixteen units
+       and walks back, so the last exit came at 100 to 180 ns.
+     - serious
+     - Recovery measured as the last entry into the dead-zone, vreg staying inside to the end of the
+       run; pass device of three units or more.
+     - benches/step.sp prints recovery_ns, frozen_ns, droop_mv, max_units, first_entry_ns and moves.
+   * - R9
+     - Power-up with rst_n released while vreg < vthl, or a step down to 0.1 mA. All sixteen units
+       turn on and vreg overshoots to 1.07 to 1.29 V, which only the load can discharge.
+     - serious
+     - rst_n held low until the analog loop alone has brought vreg above vthl (a start-up
+       requirement of the IP); regulate orders its phases 0.1, 10, 5 mA.
+     - benches/regulate.sp prints release_margin_mv and fails if rst_n was released below vthl.
+   * - R10
+     - CI time. The planned runs came to 190 to 210 CPU minutes.
+     - serious
+     - Shorter runs, CPU time measured and recorded.
+     - CPU time of each bench and the CI wall time, in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ff_cold, load falling slowly. The hand-off happens with the pass device nearly off, where its
+       transconductance is lowest, and only a climbing staircase was simulated.
+     - serious
+     - Not yet built. The static bench must also descend in fine steps.
+     - Listed in signoff/pending (static_descent).
+   * - S2
+     - The register's routed clock-to-output delay is never held to the 20 ps that the transistor runs
+       assume.
+     - serious
+     - Not yet built: the flow is not run yet. The flow script must constrain clock fall to on[15:0].
+     - Listed in signoff/pending (flow).
+   * - S3
+     - The OTA offset budget of 4 mV at 3 sigma was never checked under mismatch.
+     - serious
+     - A row of our own, loop_offset, on benches/offset.sp with 30 samples.
+     - Row loop_offset; it is not met yet and stands in signoff/pending.
+   * - S4
+     - ss_hot, 5 mA drawn while rst_n is low. With every unit off the pass device alone gives less than
+       the load, so vreg never reaches vthl and rst_n is never released.
+     - serious
+     - The largest load allowed while rst_n is low is an interface rule in the README.
+     - Stated in the README; a regulate run that powers up at that load is not built yet and is listed.
