@@ -3,7 +3,7 @@ Dead-zone edges: trip points and threshold kickback of both comparators
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include $ROOT/circuits/comparator.spice
+.include ../circuits/comparator.spice
 
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
 .param tper={1/fclk}

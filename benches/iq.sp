@@ -3,8 +3,8 @@ alnsmc iq: controller current, settled and frozen at 0.1 mA and at 10 mA
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
-.param t_ramp=100n t_release=500n t_start0=600n t_stop0={t_start0+100/fclk} t_load=850n
-.param t_start1=1300n t_stop1={t_start1+100/fclk}
+.param t_ramp=100n t_release=300n t_start0=350n t_stop0={t_start0+100/fclk} t_load=600n
+.param t_start1=900n t_stop1={t_start1+100/fclk}
 .include fixture.spice
 
 iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} 0.1m {t_load} 0.1m {t_load+1n} 10m)

@@ -3,7 +3,7 @@ alnsmc regulate: power-up at 0.1 mA, then 10 mA, then 5 mA
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
-.param t_ramp=100n t_release=500n t_end0=600n t_end1=1300n t_end2=2000n
+.param t_ramp=100n t_release=300n t_end0=500n t_end1=1000n t_end2=1500n
 .include fixture.spice
 
 * 0.1 mA at power-up, 10 mA after the first phase, 5 mA after the second, 1 ns edges

@@ -3,7 +3,7 @@ alnsmc ripple: 5 mA held for 200 clock cycles
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
-.param t_ramp=100n t_release=500n t_load=600n t_start=1000n t_stop={t_start+200/fclk}
+.param t_ramp=100n t_release=300n t_load=400n t_start=700n t_stop={t_start+200/fclk}
 .include fixture.spice
 
 iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} 0.1m {t_load} 0.1m {t_load+1n} 5m)

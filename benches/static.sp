@@ -3,10 +3,10 @@ alnsmc static: staircase from 0.1 to 10 mA, array frozen on each level
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
-.param t_ramp=100n t_release=500n t_first=750n t_level=250n t_stop={t_first+10*t_level}
+.param t_ramp=100n t_release=300n t_first=400n t_level=200n t_stop={t_first+10*t_level}
 .include fixture.spice
 
-* 1 mA a level, each reached with a 10 ns ramp and held for 250 ns
+* 1 mA a level, each reached with a 10 ns ramp and held for 200 ns
 iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} 0.1m {t_first} 0.1m {t_first+0*t_level+10n} 1m {t_first+1*t_level} 1m {t_first+1*t_level+10n} 2m {t_first+2*t_level} 2m {t_first+2*t_level+10n} 3m {t_first+3*t_level} 3m {t_first+3*t_level+10n} 4m {t_first+4*t_level} 4m {t_first+4*t_level+10n} 5m {t_first+5*t_level} 5m {t_first+5*t_level+10n} 6m {t_first+6*t_level} 6m {t_first+6*t_level+10n} 7m {t_first+7*t_level} 7m {t_first+7*t_level+10n} 8m {t_first+8*t_level} 8m {t_first+8*t_level+10n} 9m {t_first+9*t_level} 9m {t_first+9*t_level+10n} 10m {t_first+10*t_level} 10m)
 
 .csparam vdd={vdd} fclk={fclk} t_first={t_first} t_level={t_level} t_stop={t_stop}

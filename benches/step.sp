@@ -3,7 +3,7 @@ alnsmc step: 0.1 to 10 mA with a 1 ns edge
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
-.param t_ramp=100n t_release=500n t_step=700n t_stop=1200n
+.param t_ramp=100n t_release=300n t_step=450n t_stop=950n
 .include fixture.spice
 
 iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} 0.1m {t_step} 0.1m {t_step+1n} 10m)
