@@ -98,5 +98,6 @@ meas tran icomp avg i(vcomp) from=$&tstart to=$&tstop
 let current_ua = -icomp*1e6
 
 print low_error_mv high_error_mv low_kick_mv high_kick_mv delay_ps current_ua
+rusage time
 .endc
 .end

@@ -159,5 +159,6 @@ echo "ota_pole_mhz = $&ota_pole_mhz"
 echo "gate_pole_mhz = $&gate_pole_mhz"
 echo "adaptive_gain = $&const.adaptive"
 echo "adaptive_full_gain = $&const.adaptive_full"
+rusage time
 .endc
 .end

@@ -32,5 +32,6 @@ op
 * (a few millivolts at 1 mA, moving with the load) comes on top of the OTA's own offset.
 let offset = (v(vreg) - v(vref))*1e3
 echo "offset_mv = $&offset"
+rusage time
 .endc
 .end

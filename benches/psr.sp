@@ -98,5 +98,6 @@ if rejection_dc_db < -999
   echo "error: no rejection found at 1 kHz"
   quit 1
 end
+rusage time
 .endc
 .end

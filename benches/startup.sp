@@ -69,5 +69,6 @@ echo "arrival_us = $&arrival_us"
 echo "bias_ua = $&bias_ua"
 echo "startup_ua = $&startup_ua"
 echo "vreg_v = $&vreg_v"
+rusage time
 .endc
 .end

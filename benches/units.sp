@@ -97,5 +97,6 @@ echo "pass_ma = $&pass_ma"
 echo "pass_ratio = $&pass_ratio"
 echo "pass_ceiling_v = $&ceiling_avg"
 echo "pass_leak_ua = $&pass_leak_ua"
+rusage time
 .endc
 .end

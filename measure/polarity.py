@@ -1,14 +1,13 @@
 """Digital loop polarity and latency: units counted up below the dead-zone and down above it."""
 
 from .bench import main, need
-from .waveform import MeasureError, column, unit_count
+from .waveform import MeasureError, column, count_at, unit_count
 
 
 def compute(table, params):
     supply, release, switch = need(params, "vdd", "t_release", "t_switch")
     time = table["time"]
     counts = unit_count(table, supply)
-    at = lambda moment: counts[min(range(len(time)), key=lambda row: abs(time[row] - moment))]
     gate = column(table, "v(xdut.xarray.xu0.gate)")
     turned_on = falling(time, gate, supply / 2, release)
     if turned_on is None:
@@ -17,8 +16,8 @@ def compute(table, params):
     if not edges:
         raise MeasureError("no falling clock edge before the first unit turned on")
     return {
-        "count_up": at(switch) - at(release),
-        "count_down": at(switch) - counts[-1],
+        "count_up": count_at(time, counts, switch) - count_at(time, counts, release),
+        "count_down": count_at(time, counts, switch) - counts[-1],
         "gate_delay_ns": (turned_on - edges[-1]) * 1e9,
     }
 

@@ -1,7 +1,7 @@
 """Settled output error after power-up and after each load phase."""
 
 from .bench import main, need, phase_ends
-from .waveform import MeasureError, column, moves, unit_count, value_at, worst_error
+from .waveform import MeasureError, column, count_at, moves, unit_count, value_at, worst_error
 
 
 def compute(table, params):
@@ -16,7 +16,7 @@ def compute(table, params):
     for phase, end in enumerate(ends):
         figures[f"error{phase}_mv"] = worst_error(time, vreg, vref, [(end - window, end)]) * 1e3
         figures[f"moves{phase}"] = moves(time, counts, end - window, end)
-        figures[f"units{phase}"] = counts[min(range(len(time)), key=lambda row: abs(time[row] - end))]
+        figures[f"units{phase}"] = count_at(time, counts, end)
     figures["error_mv"] = max(figures[f"error{phase}_mv"] for phase in range(len(ends)))
     return figures
 

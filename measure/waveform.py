@@ -100,6 +100,14 @@ def last_move(time, counts, start):
     return changed[-1] if changed else start
 
 
+def count_at(time, counts, moment):
+    """The unit count at the last row at or before moment."""
+    if not time[0] <= moment <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{moment:g} s lies outside the run")
+    row = max(row for row, instant in enumerate(time) if instant <= moment * (1 + 1e-12))
+    return counts[row]
+
+
 def highest(counts, time, start):
     return max(counts[row] for row in _span(time, start, time[-1]))
 

@@ -133,11 +133,22 @@ def test_phase_ends_need_every_index():
 def test_static_counts_moves_only_inside_windows():
     time, vreg = ramp([(0, 0.9), (100, 0.88), (300, 0.92), (400, 0.905)])
     counts = staircase(time, [(0, 2), (50, 3), (250, 4), (390, 5)])
-    params = {"vdd": VDD, "fclk": 500e6, "t_end0": 200 * NS, "t_end1": 400 * NS}
+    params = {"vdd": VDD, "fclk": 500e6, "t_end0": 200 * NS, "t_end1": 400 * NS, "t_top": 200 * NS, "t_fall_end": 400 * NS}
     figures = static.compute(table_of(time, vreg, counts), params)
     # Windows are the last 100 ns of each step: 100-200 ns and 300-400 ns.
     assert figures["moves"] == 1
     assert figures["error_mv"] == pytest.approx(20, abs=0.1)
+
+
+def test_static_descent_counts_returning_units():
+    time, vreg = ramp([(0, 0.9), (600, 0.9)])
+    params = {"vdd": VDD, "fclk": 500e6, "t_end0": 100 * NS, "t_top": 100 * NS, "t_fall_end": 600 * NS}
+    clean = staircase(time, [(0, 5), (200, 4), (300, 3), (400, 2), (450, 1), (500, 0)])
+    returning = staircase(time, [(0, 5), (200, 4), (300, 3), (350, 4), (400, 3), (450, 2), (500, 1)])
+    assert static.compute(table_of(time, vreg, clean), params)["descent_extra"] == 0
+    figures = static.compute(table_of(time, vreg, returning), params)
+    assert figures["descent_moves"] == 6
+    assert figures["descent_extra"] == 2
 
 
 def test_ripple_peak_to_peak():
