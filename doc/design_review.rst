@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before and during the first cut. Reviewers worked concrete cases through it by
 hand, with no circuit simulation, and each finding below names the failing case, how bad it is, what was
 changed and the deck or test that now covers it. Findings R1 to R10 came from the first review of the plan.
-S1 to S4 came from a second reading of the plan and the specification and were then checked on the circuit.
+S1 to S4 came from a second reading of the plan and the specification, and each was then run on the circuit
+where its part exists (S2 waits for the register's flow).
 
 First review
 ------------
@@ -106,8 +107,8 @@ Second review
      - ff_cold, load falling slowly. The hand-off happens with the pass device nearly off, where its
        transconductance is lowest, and only a climbing staircase was simulated.
      - serious
-     - Not yet built. The static bench must also descend in fine steps.
-     - Listed in signoff/pending (static_descent).
+     - The static bench falls back from 10 mA to 0.1 mA in a 1.5 us ramp after its climb.
+     - Row static_descent (static.descent_extra, at most 0 moves beyond the net change, every corner).
    * - S2
      - The register's routed clock-to-output delay is never held to the 20 ps that the transistor runs
        assume.
@@ -117,11 +118,14 @@ Second review
    * - S3
      - The OTA offset budget of 4 mV at 3 sigma was never checked under mismatch.
      - serious
-     - A row of our own, loop_offset, on benches/offset.sp with 30 samples.
-     - Row loop_offset; it is not met yet and stands in signoff/pending.
+     - A row of our own, loop_offset, on benches/offset.sp with 30 samples. The case held: the 3 sigma
+       offset is about 16 mV at tt, four times the budget, and the OTA is not resized yet.
+     - Row loop_offset, which is not met and stands in signoff/pending.
    * - S4
      - ss_hot, 5 mA drawn while rst_n is low. With every unit off the pass device alone gives less than
        the load, so vreg never reaches vthl and rst_n is never released.
      - serious
-     - The largest load allowed while rst_n is low is an interface rule in the README.
-     - Stated in the README; a regulate run that powers up at that load is not built yet and is listed.
+     - The largest load allowed while rst_n is low, 2 mA, is an interface rule in the README. The loop
+       bench's full_ma, the pass device's current at vthl with every unit off, is lowest at ss_hot.
+     - benches/reset.sp powers up under 2 mA with rst_n low; row reset_load needs vreg above vthl at
+       the release at every corner.

@@ -16,6 +16,16 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 
 **Ideal load sink at power-up.** An ideal 0.1 mA sink on the unpowered output dragged vreg to about -5 V at the initial operating point, and the regulator then spent 450 ns recovering. The top-level benches ramp the load in after the supply ramp, and the start-up bench uses a resistor load.
 
+## Comparator
+
+**SR latch loading the StrongARM.** The NAND inputs loaded the latch outputs by an amount that followed the stored state, which gave more than 10 mV of hysteresis. In the whole regulator this held up asserted for three decisions after vreg had crossed vthl, so at 7 mA the array overshot by several units each time and cycled between 0 and 9 units for the rest of the static run. Two inverters on each side now isolate the SR latch, both sides present the same load at every evaluation, and the static run freezes on every level.
+
+**Strong tail.** With a 4 um tail and a large input pair, the input drains fell to ground before the latch outputs split, so the latch pair decided alone (about 10 mV sigma from the latch devices). A weak 1 um tail keeps the 32/0.25 um pair in weak inversion and saturation while the latch resolves, and a 2/0.5 um NMOS latch brings the latch's share to about 2 mV sigma.
+
+**Long input pair.** With L of 1 to 1.5 um, the channel charge pumped the drains to 1.3 to 1.9 V at the rising edge and delayed the integration. L is now 0.25 um.
+
+**Kickback biases the mean edge.** The threshold node sits above its ideal value before the rising edge and below it afterwards, and the pair integrates early, so the mean edge error is +1.5 to +3 mV although the node reads about 0.8 mV low at the decision. This is not fixed yet. Clock-driven charge cancellation on the inputs is the next thing to try.
+
 ## Digital loop
 
 **vlnggen output name.** ngspice's vlnggen names its library after the first `.v` source, so with `.sv` sources alone it wrote a file called `.so`, and ngspice exits 0 when the build fails. The Makefile renames the output and stops with the build log when it is missing.
@@ -27,5 +37,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 **Planting the clock-gate fault.** A first copy of the R3 fault (latch open while clk is low, OR gate kept) passed the RTL bench, because while decisions change only in the high phase it behaves like the correct gate. The planted copy now uses the AND gate of a rising-edge gate, which the bench catches.
 
 ## Benches
+
+**Static fall in steps.** A first descending staircase in 1 mA steps held for 150 ns counted two moves inside its measurement windows at tt. Neither was a limit cycle. The array only sources current, so after a step down vreg rises at the excess current over 1 nF and can take longer than the settling time to reach vthh, and the expected hand-off then lands inside the window. The fall is now a 1.5 us ramp, and the bench counts the moves beyond the net change (static.descent_extra), which a unit that leaves and comes back would raise.
 
 **Polarity hold.** The first polarity deck pulled vreg to 0.85 V through 1 kOhm. The first unit alone (1.4 mA) lifts vreg past the window through that resistor, so the count went up once and then down. The deck now holds vreg through 0.1 ohm, within 5 mV of the source at the largest array current.
