@@ -10,7 +10,7 @@ xm2 out inp tail vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u p
 
 * mirror
 xm3 mir mir vin vin sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ carries the whole tail with xm1 saturated, so no phase reversal
-xm4 out mir vin vin sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm4 out mir vin vin sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ mirror output, equal to xm3
 
 * tail
 xm5 tail nbias vss vss sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 12 bias units, 113 uA at tt

@@ -20,13 +20,12 @@ def run_bench(design: Path, work: Path) -> dict:
     return {name: int(value) for name, value in figures.items()}
 
 
-def broken_copy(work: Path, edits: list) -> Path:
-    text = DESIGN.read_text()
-    for old, new in edits:
-        assert old in text, f"design no longer contains {old!r}"
-        text = text.replace(old, new)
-    copy = work / "shift_register.sv"
-    copy.write_text(text)
+def broken_copy(work: Path, patch: Path) -> Path:
+    """A copy of the register with a deliberate bug from a patch file applied."""
+    (work / "rtl").mkdir()
+    copy = work / "rtl" / "shift_register.sv"
+    copy.write_text(DESIGN.read_text())
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=work, check=True)
     return copy
 
 
@@ -35,34 +34,18 @@ def test_design_passes(tmp_path):
     assert figures == {"failures": 0, "reset_unknowns": 0}
 
 
-BROKEN = {
-    "up and down swapped": [
-        ("(up && !down) ? {on[14:0]", "(down && !up) ? {on[14:0]"),
-        ("(down && !up) ? {1'b0", "(up && !down) ? {1'b0"),
-    ],
-    "enable from the previous cycle": [
-        ("if (clk)\n      enable_latched", "if (!clk)\n      enable_latched"),
-        ("clk | ~enable_latched", "clk & enable_latched"),
-    ],
-    "synchronous reset": [
-        ("@(negedge gated_clk or negedge rst_n)", "@(negedge gated_clk)"),
-    ],
-    "both moves up": [
-        ("(up && !down) ?", "up ?"),
-    ],
-    "down wraps around": [
-        ("{1'b0, on[15:1]}", "{on[0], on[15:1]}"),
-    ],
-}
+CASES = ROOT / "tests" / "cases" / "register"
+BROKEN = [ROOT / "tests" / "faults" / "register_swap.patch",
+          *(CASES / f"{name}.patch" for name in ("previous_enable", "synchronous_reset", "both_moves_up", "down_wraps"))]
 
 
-@pytest.mark.parametrize("name", BROKEN)
-def test_broken_design_fails(tmp_path, name):
-    figures = run_bench(broken_copy(tmp_path, BROKEN[name]), tmp_path)
+@pytest.mark.parametrize("patch", BROKEN, ids=lambda path: path.stem)
+def test_broken_design_fails(tmp_path, patch):
+    figures = run_bench(broken_copy(tmp_path, patch), tmp_path)
     assert figures["failures"] > 0
 
 
 def test_unknown_after_reset_is_counted(tmp_path):
-    copy = broken_copy(tmp_path, [("on <= '0;", "on <= 'x;")])
+    copy = broken_copy(tmp_path, CASES / "unknown_reset.patch")
     figures = run_bench(copy, tmp_path)
     assert figures["reset_unknowns"] > 0

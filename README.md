@@ -149,4 +149,4 @@ The run above took 19.4 minutes of wall time on 8 cores and 146 CPU minutes. ngs
 | polarity | 5 corners | 80 s | 17 s |
 | loop, units, startup, psr, offset | 5 corners, offset 30 samples | 25 s | 3 s |
 
-The whole CI run (install, build, tests and this sign-off run) is timed by .ci/run, which prints its wall time as its last line.
+The whole CI run (install, build, tests and the sign-off run) is timed by .ci/run, which prints its wall time. On a fresh clone of commit a015ba4 with an empty HOME it took 1208 s on 8 cores and ended SIGNOFF OPEN, with the open items of `signoff/pending`.
