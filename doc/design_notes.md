@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix. Figures are from `signoff sim` runs on the schematics unless a note says otherwise.
+Failures met while building the first cut, each with its cause and the fix. Figures are from runs made while designing, on the schematics at tt unless a note names the corner: `signoff sim` of the bench named, or scratch decks around one block. None is from the CI run, whose figures are in the README.
 
 ## Analog loop
 
@@ -12,7 +12,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 
 **Pass leakage at ff_hot.** With an 8 um follower and a 20 uA fixed sink, the follower's V_GS pulled the pass gate ceiling so low that the pass device leaked 160 uA at ff_hot, more than the lightest load. A 48u/0.5u follower in weak inversion and a 10 uA fixed sink bring the leakage to 14.5 uA.
 
-**Array limit cycle from a slow pass gate.** With the fixed sink cut to 2.4 uA, the pass gate fell at about 10 mV/ns, so the analog loop answered a unit move in tens of nanoseconds. After the 10 mA step the array cycled between 2 and 10 units for the rest of the run (regulate at tt, 63 moves in the last 100 cycles). A behavioural model of the two loops showed the same cycle once the analog loop lags by more than about 10 ns, and none below 3 ns. A 10 uA fixed sink froze the array at 4 units.
+**Array limit cycle from a slow pass gate.** With the fixed sink cut to 2.4 uA, the pass gate fell at about 10 mV/ns, so the analog loop answered a unit move in tens of nanoseconds. After the 10 mA step the array cycled between 2 and 10 units for the rest of the run (regulate at tt, 63 moves in the last 100 cycles). A scratch behavioural model of the two loops (not kept, and not the project's model) showed the same cycle once the analog loop lags by more than about 10 ns, and none below 3 ns. A 10 uA fixed sink froze the array at 4 units.
 
 **Ideal load sink at power-up.** An ideal 0.1 mA sink on the unpowered output dragged vreg to about -5 V at the initial operating point, and the regulator then spent 450 ns recovering. The top-level benches ramp the load in after the supply ramp, and the start-up bench uses a resistor load.
 
