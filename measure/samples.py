@@ -74,13 +74,24 @@ def table(rows, names, limit_name, limit):
     return "\n".join(lines)
 
 
+# Columns of each bench's table, and the row limit that counts a sample over
+BENCHES = {
+    "step": (["recovery_ns", "frozen_ns", "droop_mv", "max_units", "final_units", "moves"], "recovery_ns", 100),
+    "static": (["error_mv", "moves", "descent_extra"], "error_mv", 30),
+    "regulate": (["error_mv"], "error_mv", 25),
+}
+
+
 def main():
-    if len(sys.argv) != 2:
-        print("usage: python3 -m measure.samples BENCH_FOLDER", file=sys.stderr)
+    if len(sys.argv) not in (2, 3):
+        print("usage: python3 -m measure.samples BENCH_FOLDER [BENCH]", file=sys.stderr)
         sys.exit(2)
+    bench = sys.argv[2] if len(sys.argv) == 3 else "step"
     try:
-        rows = collect(sys.argv[1])
-        print(table(rows, ["recovery_ns", "frozen_ns", "droop_mv", "max_units", "final_units", "moves"], "recovery_ns", 100))
+        if bench not in BENCHES:
+            raise MeasureError(f"no sample table for bench '{bench}'")
+        names, limit_name, limit = BENCHES[bench]
+        print(table(collect(sys.argv[1]), names, limit_name, limit))
     except MeasureError as error:
         print(f"error: samples: {error}", file=sys.stderr)
         sys.exit(1)

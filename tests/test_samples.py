@@ -47,3 +47,27 @@ def test_missing_folder_or_figure_fails(tmp_path):
     sample(tmp_path, "tt_sample_1", "recovery_ns = 50\n")
     with pytest.raises(MeasureError, match="no droop_mv"):
         table(collect(tmp_path), NAMES, "recovery_ns", 100)
+
+
+def run_main(monkeypatch, capsys, *arguments):
+    from measure import samples
+    monkeypatch.setattr("sys.argv", ["samples", *arguments])
+    with pytest.raises(SystemExit) as stop:
+        samples.main()
+        raise SystemExit(0)
+    return stop.value.code, capsys.readouterr()
+
+
+def test_static_samples_are_held_to_30_mv(tmp_path, monkeypatch, capsys):
+    sample(tmp_path, "ff_hot_sample_1", "error_mv = 31.5\nmoves = 0\ndescent_extra = 0\n")
+    sample(tmp_path, "ff_hot_sample_2", "error_mv = 12\nmoves = 2\ndescent_extra = 0\n")
+    code, output = run_main(monkeypatch, capsys, str(tmp_path), "static")
+    assert code == 0
+    assert "| ff_hot | 2 | 1 | 31.5 | 0 |" in output.out
+
+
+def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
+    sample(tmp_path, "tt_sample_1", "error_mv = 1\n")
+    code, output = run_main(monkeypatch, capsys, str(tmp_path), "ripple")
+    assert code == 1
+    assert "no sample table for bench 'ripple'" in output.err
