@@ -6,6 +6,7 @@ RTL_BENCH := tests/rtl/register_tb.sv tests/rtl/register_model.sv
 .PHONY: rtl rtl-bench test regulate pending step-mismatch regulator-mismatch crossings
 
 include layout/layout.mk
+include flow/flow.mk
 
 # Register model for d_cosim
 rtl: build/rtl/register_cosim.so

@@ -53,8 +53,11 @@ crh rh 0 1n
 * comparators and their buffers
 xlow vcomp 0 clk thl rl up comparator
 xhigh vcomp 0 clk rh thh down comparator
-xbufl upx up vbuf 0 sg13g2_buf_1
-xbufh downx down vbuf 0 sg13g2_buf_1
+xbufl upx up vbuf 0 sg13g2_buf_4
+xbufh downx down vbuf 0 sg13g2_buf_4
+* the routed register's input pins and wiring
+xwireupx upx 0 cparasitic c=31f
+xwiredownx downx 0 cparasitic c=31f
 
 .csparam vdd={vdd} vref={vref} dz={dz} tper={tper} tstart={tstart} tstop={tstop}
 

@@ -12,8 +12,10 @@ xlow vin vss clk vthl vreg low comparator
 xhigh vin vss clk vreg vthh high comparator
 
 * Buffers, not inverters, between comparator and register: an inversion here turns the digital loop into positive feedback.
-xbuflow up low vin vss sg13g2_buf_1
-xbufhigh down high vin vss sg13g2_buf_1
+* buf_4, because up and down each fan out to seven cells in the routed register, and a weaker
+* driver's slow edge leaves no time for the clock gate's enable before the falling edge.
+xbuflow up low vin vss sg13g2_buf_4
+xbufhigh down high vin vss sg13g2_buf_4
 
 * thermometer register
 xregister vin vss clk rst_n up down on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 register
@@ -35,8 +37,9 @@ xcaphigh4 vthh vss cap_cmim w=41u l=41u
 
 * wire loads
 xwireclk clk vss cparasitic c=30f
-xwireup up vss cparasitic c=5f
-xwiredown down vss cparasitic c=5f
+* up and down: the routed register's input pins and wiring, 31 fF each
+xwireup up vss cparasitic c=31f
+xwiredown down vss cparasitic c=31f
 xwirevthl vthl vss cparasitic c=10f
 xwirevthh vthh vss cparasitic c=10f
 xwirevref vref vss cparasitic c=10f

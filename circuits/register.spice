@@ -8,9 +8,11 @@ ain [rst_n clk up down] [d_rst_n d_clk d_up d_down] register_in
 
 * Logic
 * d_cosim takes index 0 of a vector as its most significant bit, so the outputs run from on15 down.
-* Its own output delay defaults to 1 ns, half a clock period, and is set to 20 ps.
+* Its output delay (1 ns unless set) is the routed register's worst delay from the falling clk edge
+* to on[15:0], slow corner with the 5% derate: 0.917 ns from `make flow` (OR_SEED 1), which the
+* flow bench prints again as flow.clock_to_output_ns on every sign-off run.
 alogic [d_rst_n d_clk d_up d_down] [d_on15 d_on14 d_on13 d_on12 d_on11 d_on10 d_on9 d_on8 d_on7 d_on6 d_on5 d_on4 d_on3 d_on2 d_on1 d_on0] register_logic
-.model register_logic d_cosim(simulation="$ROOT/build/rtl/register_cosim.so" delay=20p)
+.model register_logic d_cosim(simulation="$ROOT/build/rtl/register_cosim.so" delay=0.917n)
 
 * Outputs
 aout [d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_on8 d_on9 d_on10 d_on11 d_on12 d_on13 d_on14 d_on15] [on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15] register_out

@@ -114,14 +114,18 @@ Second review
      - The register's routed clock-to-output delay is never held to the 20 ps that the transistor runs
        assume.
      - serious
-     - Not yet built: the flow is not run yet. The flow script must constrain clock fall to on[15:0].
-     - Listed in signoff/pending (flow).
+     - flow/shift_register.sdc holds the falling clock edge to on[15:0] within 0.92 ns, what the half
+       period leaves after the unit's driver, and d_cosim takes the routed 0.917 ns. The 0.3 ns of row
+       unit_latency cannot hold behind a real register and stands in signoff/pending.
+     - Rows flow_setup, flow_hold and flow_violations (flow bench), and the step, ripple and polarity
+       benches with the routed delay.
    * - S3
      - The OTA offset budget of 4 mV at 3 sigma was never checked under mismatch.
      - serious
-     - A row of our own, loop_offset, on benches/offset.sp with 30 samples. The case held: the 3 sigma
-       offset is about 16 mV at tt, four times the budget, and the OTA is not resized yet.
-     - Row loop_offset, which is not met and stands in signoff/pending.
+     - A row of our own, loop_offset, on benches/offset.sp with 30 samples. The case held on the first
+       cut (3 sigma about 16 mV at tt). The OTA then got a matched 64u/0.5u pair and an 80u/0.5u mirror,
+       and mean and 3 sigma stay within 3.7 mV at every corner in the CI run of e4369f3.
+     - Row loop_offset, 30 samples at each of the five corners.
    * - S4
      - ss_hot, 5 mA drawn while rst_n is low. With every unit off the pass device alone gives less than
        the load, so vreg never reaches vthl and rst_n is never released.
