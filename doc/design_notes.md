@@ -79,6 +79,18 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **Flow traps.** OpenSTA takes one of -early and -late per set_timing_derate call, and set_input_delay takes -max and -min in separate calls. A Tcl hook such as POST_FINAL_REPORT_TCL is sourced inside a procedure, so its variables must be global. sta::max_fanout_violation_count crashed openroad in a session that read the final database by hand, and report_check_types -violators gives the same counts. yosys-abc needs TMPDIR=/tmp.
 
+## Loop model
+
+**Result vectors in ngspice's const plot.** In the model bench's first AC deck the full-load point read 0 mA and the loop gain never crossed unity, because a vector made with `let` in a `.control` block lives in the current plot and was gone once `setplot const` was called. The noise deck lost the preamplifier's gain after `noise` the same way. Every result vector is now made in the const plot before the first analysis, as benches/loop.sp does.
+
+**The register's delay in the model.** The model first assumed that a unit changes within half a clock of the falling edge, and raised an error once d_cosim took the routed register's delay. It now reads the bridge, d_cosim and edge delays from circuits/register.spice and lets a change land up to one clock after the falling edge, so a unit changes after the next rising edge, as in the transistors.
+
+**The analog loop's form.** A first form, i = I(vreg) + G (vreg - u), matched the unity-gain frequency and phase margin but its DC gain came out 6 to 17 dB low at light load, because S - G is a small difference of two near-equal numbers there. Its step also drooped 4 to 11 mV less than the transistors (13.9 mV against 24.8 mV at ff_cold), since the load line acted at once. The load line now acts behind the fitted pole, i = I(u) + g (u - vreg), with g set by the DC gain. DC gain and phase margin then match, the unity-gain frequency is within 2.3 %, and the recovery error fell from 12.6 % to 0.2 % at ss_hot.
+
+**model-mismatch and a pending row.** The target stopped after its simulations, because signoff sim exits 1 when any row misses, and the edges and offset benches carry the pending row light_load. The target now prints signoff's status for that run and goes on, since spec/values.csv holds the sigmas either way, and the model script fails on its own if a sigma is missing.
+
+**The comparator deck's buffer.** The model's comparator deck first used sg13g2_buf_1 after the top level had moved to sg13g2_buf_4. It now reads the buffer cell from circuits/alnsmc.spice.
+
 ## Benches
 
 **Static fall in steps.** A first descending staircase in 1 mA steps held for 150 ns counted two moves inside its measurement windows at tt. Neither was a limit cycle. The array only sources current, so after a step down vreg rises at the excess current over 1 nF and can take longer than the settling time to reach vthh, and the expected hand-off then lands inside the window. The fall is now a 1.5 us ramp, and the bench counts the moves beyond the net change (static.descent_extra), which a unit that leaves and comes back would raise.
