@@ -8,6 +8,7 @@ RTL_BENCH := tests/rtl/register_tb.sv tests/rtl/register_model.sv
 include layout/layout.mk
 include flow/flow.mk
 include model/model.mk
+include doc/doc.mk
 
 # Register model for d_cosim
 rtl: build/rtl/register_cosim.so

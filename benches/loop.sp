@@ -98,6 +98,9 @@ let loads[5] = 0.5*full
 let loads[6] = 0.75*full
 let loads[7] = 0.9*full
 let loads[8] = full
+set wr_singlescale
+set wr_vecnames
+
 let k = 0
 let pm_worst = 1000
 let fu_worst = 0
@@ -136,8 +139,14 @@ while k < length(loads)
     let const.misses = const.misses + 1
   end
   let pm = 180 + phase
+  if k = 0
+    wrdata loop_light.txt loop_db loop_phase
+    echo "light $&load" > loop.params
+  end
   if k = length(loads) - 1
     let const.fu_full = fu
+    wrdata loop_full.txt loop_db loop_phase
+    echo "full $&load" >> loop.params
   end
 
   echo "point: load $&load A, vreg $&vreg_op V, fu $&fu Hz, pm $&pm deg, OTA pole $&pole Hz, gate pole $&gpole Hz"

@@ -98,6 +98,11 @@ if rejection_dc_db < -999
   echo "error: no rejection found at 1 kHz"
   quit 1
 end
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt rejection
+echo "load $&load" > psr.params
+echo "units $&const.units" >> psr.params
 rusage time
 .endc
 .end

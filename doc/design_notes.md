@@ -103,6 +103,14 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **Probing inside a drawn block.** Once power_array had its layout key, the polarity bench's probe v(xdut.xarray.xu0.gate) gave "no such vector", because signoff renames the probes of a drawn cell only where the deck places that cell itself. The bench probes the extracted net name, xu0_gate, and the row stands in signoff/pending as a tool limitation.
 
+## Datasheet benches
+
+**ngspice's $& takes no index.** The first cut of the loop bench's parameter file echoed `$&loads[0]`, and ngspice stopped with "&loads[0]: no such variable", which voided the phase margin row at tt (`signoff sim signoff/alnsmc.toml loop --corner tt`). The light and full load are now echoed from the scalar `load` inside the sweep, at its first and last point, and every figure the bench prints is unchanged.
+
+**Step down from an operating point at 10 mA.** The operating point cannot start the step-down bench at 10 mA: with every unit off in reset, the ideal 10 mA sink would pull vreg far below the window, past the pass device's full current (3.4 mA at ss_hot), as the ideal sink did at power-up (design notes, analog loop). The bench takes its operating point at 0.1 mA, releases rst_n at 10 ns and steps the load up to 10 mA at 20 ns, as the step bench does, so the array has climbed to its 10 mA setting (recovery at most 64 ns at ss_hot) long before the step down at 250 ns. The post script fails a run whose array still moved in the 20 ns before the step.
+
+**The step down depends on the setting the array settled at.** The overshoot of the step down is set by the array current that is still on when the load falls, so it follows the number of units that the array settled at after the step up to 10 mA, and that number is not unique inside the dead-zone. A scratch run at tt with the register's output delay at 1.061 ns (an intermediate back-annotation from the flow) settled at 5 units and gave 65.6 mV and 443 ns; the committed design (20 ps) settled at 6 units and gave 91.5 mV and 711 ns (`make step-down`, commit 1ef3c9b). At commit 47becca (routed delay of 0.917 ns and buf_4 drivers) the step down gave 90.6 mV and 701 ns at tt and 103.8 mV and 816 ns at ss_cold, the slowest (`make step-down`). Every corner returns within 1 us, and the bench runs 2 us past the step.
+
 ## Layout
 
 **Deep n-well ring.** The kit's `sg13g2::deep_nwell_draw` failed KLayout's nmosi.d on a test follower, because its ring overlaps the nBuLay by 0.365 um against 0.62 um. We draw our own n-well ring, 0.9 um over the nBuLay, with the nBuLay 1.4 um past the active.
