@@ -51,20 +51,22 @@ pending:
 # The step with mismatch drawn in every block, 30 samples at ss_hot and at ff_hot, outside CI.
 # Every sample goes into doc/step_mismatch.md, failures too, and the target then fails if any row missed.
 step-mismatch: rtl layout extracted
+	commit=$$(git describe --always --dirty); \
 	signoff sim signoff/alnsmc.toml step --corner ss_hot,ff_hot --samples 30 --out build/step_mismatch; \
 	status=$$?; \
 	{ echo "# Load step under mismatch"; echo; \
-	  echo "Written by \`make step-mismatch\` (measure/samples.py) at commit $$(git describe --always --dirty): the 0.1 to 10 mA step with mismatch drawn in every block, 30 fixed-seed samples at ss_hot and at ff_hot, on the netlists that signoff/alnsmc.toml names. signoff sim exited $$status."; \
+	  echo "Written by \`make step-mismatch\` (measure/samples.py) at commit $$commit: the 0.1 to 10 mA step with mismatch drawn in every block, 30 fixed-seed samples at ss_hot and at ff_hot, on the netlists that signoff/alnsmc.toml names. signoff sim exited $$status."; \
 	  echo; python3 -m measure.samples build/step_mismatch/spec/step; } > doc/step_mismatch.md; \
 	exit $$status
 
 # The power-up and the static climb with mismatch drawn in every block, 5 samples at ss_hot and at ff_hot,
 # outside CI. Every sample goes into doc/regulator_mismatch.md, failures too.
 regulator-mismatch: rtl layout extracted
+	commit=$$(git describe --always --dirty); \
 	signoff sim benches/regulator_mismatch.toml regulate static --corner ss_hot,ff_hot --samples 5 --out build/regulator_mismatch; \
 	status=$$?; \
 	{ echo "# Regulator under mismatch"; echo; \
-	  echo "Written by \`make regulator-mismatch\` (measure/samples.py) at commit $$(git describe --always --dirty): the power-up and load phases (regulate) and the static climb and slow fall (static) with mismatch drawn in every block, 5 fixed-seed samples at ss_hot and at ff_hot, on the netlists that signoff/alnsmc.toml names. signoff sim exited $$status."; \
+	  echo "Written by \`make regulator-mismatch\` (measure/samples.py) at commit $$commit: the power-up and load phases (regulate) and the static climb and slow fall (static) with mismatch drawn in every block, 5 fixed-seed samples at ss_hot and at ff_hot, on the netlists that signoff/alnsmc.toml names. signoff sim exited $$status."; \
 	  echo; echo "## Power-up and load phases"; echo; python3 -m measure.samples build/regulator_mismatch/spec/regulate regulate; \
 	  echo; echo "## Static climb and slow fall"; echo; python3 -m measure.samples build/regulator_mismatch/spec/static static; } > doc/regulator_mismatch.md; \
 	exit $$status

@@ -65,7 +65,9 @@ xwiredownx downx 0 cparasitic c=31f
 
 .control
 set num_threads=1
-tran 100p $&tstop
+* A 20 ps step limit: at ff with worst-case passives the first clock edge otherwise stops
+* with 'timestep too small' on clk. The figures at the sign-off corners are the same with it.
+tran 100p $&tstop 0 20p
 rusage time
 
 let half = vdd/2

@@ -4,11 +4,14 @@ from .bench import main, need
 from .waveform import MeasureError, column, entries, highest, last_entry, last_move, minimum, moves, unit_count, value_at
 
 
-def compute(table, params):
+def step_signals(table, params):
+    """Time, vreg, unit count, step time, V_REF and the dead-zone edges of a step deck's run."""
     vref, dz, supply, start = need(params, "vref", "dz", "vdd", "t_step")
-    time, vreg = table["time"], column(table, "v(vreg)")
-    counts = unit_count(table, supply)
-    low, high = vref - dz, vref + dz
+    return table["time"], column(table, "v(vreg)"), unit_count(table, supply), start, vref, vref - dz, vref + dz
+
+
+def compute(table, params):
+    time, vreg, counts, start, vref, low, high = step_signals(table, params)
     # Settled before the step: above vthl with the array still for 20 ns. vreg may sit above vthh with
     # every unit off, which is the light-load error that the offset bench holds, not a start-up fault.
     before = value_at(time, vreg, start)

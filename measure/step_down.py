@@ -1,14 +1,12 @@
 """Load step down 10 to 0.1 mA: overshoot above V_REF, return into the dead-zone, array frozen."""
 
-from .bench import main, need
-from .waveform import MeasureError, column, count_at, entries, last_entry, last_move, maximum, moves, unit_count, value_at
+from .bench import main
+from .step import step_signals
+from .waveform import MeasureError, count_at, entries, last_entry, last_move, maximum, moves, value_at
 
 
 def compute(table, params):
-    vref, dz, supply, start = need(params, "vref", "dz", "vdd", "t_step")
-    time, vreg = table["time"], column(table, "v(vreg)")
-    counts = unit_count(table, supply)
-    low, high = vref - dz, vref + dz
+    time, vreg, counts, start, vref, low, high = step_signals(table, params)
 
     # settled at 10 mA
     before = value_at(time, vreg, start)

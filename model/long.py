@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from .runs import CORNERS, commit, params_for
+from .runs import CORNERS, CornerTable, commit, params_for
 from .regulator import Regulator
 
 LIGHT, HEAVY = 0.1e-3, 10e-3
@@ -72,16 +72,12 @@ def main():
     corners = sys.argv[2].split(",") if len(sys.argv) > 2 else CORNERS
     print(f"# Long tile loads, commit {commit()}, {CYCLES} cycles, seed {SEED}, run {folder}")
     print()
-    names = None
+    table = CornerTable()
     for corner in corners:
         started = time.process_time()
         figures = run(params_for(folder, corner))
         figures["cpu_s"] = time.process_time() - started
-        if names is None:
-            names = list(figures)
-            print("| Corner | " + " | ".join(names) + " |")
-            print("|---" * (len(names) + 1) + "|")
-        print(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |", flush=True)
+        table.row(corner, figures)
 
 
 if __name__ == "__main__":

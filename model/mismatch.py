@@ -8,7 +8,7 @@ import numpy as np
 
 from .params import ParameterError
 from .regulator import Regulator, step_load
-from .runs import commit, params_for
+from .runs import CornerTable, commit, params_for
 
 SAMPLES, SEED = 1000, 11
 STATIC_LOADS = np.geomspace(0.1e-3, 10e-3, 8)
@@ -76,7 +76,7 @@ def main():
     folder, values, corners = sys.argv[1], sys.argv[2], sys.argv[3].split(",")
     print(f"# Model under mismatch, commit {commit()}, {SAMPLES} samples, seed {SEED}, runs {folder} and {values}")
     print()
-    names = None
+    table = CornerTable()
     for corner in corners:
         started = time.process_time()
         spread = sigmas(values, corner)
@@ -84,11 +84,7 @@ def main():
                    "sigma_loop_mv": spread["loop"] * 1e3}
         figures.update(run(params_for(folder, corner), spread))
         figures["cpu_s"] = time.process_time() - started
-        if names is None:
-            names = list(figures)
-            print("| Corner | " + " | ".join(names) + " |")
-            print("|---" * (len(names) + 1) + "|")
-        print(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |", flush=True)
+        table.row(corner, figures)
 
 
 if __name__ == "__main__":

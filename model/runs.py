@@ -35,3 +35,17 @@ def commit():
                               check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+
+
+class CornerTable:
+    """A Markdown table printed a corner at a time, its columns taken from the first row."""
+
+    def __init__(self):
+        self.names = None
+
+    def row(self, corner, figures):
+        if self.names is None:
+            self.names = list(figures)
+            print("| Corner | " + " | ".join(self.names) + " |")
+            print("|---" * (len(self.names) + 1) + "|")
+        print(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in self.names) + " |", flush=True)

@@ -103,6 +103,8 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **Probing inside a drawn block.** Once power_array had its layout key, the polarity bench's probe v(xdut.xarray.xu0.gate) gave "no such vector", because signoff renames the probes of a drawn cell only where the deck places that cell itself. The bench probes the extracted net name, xu0_gate, and the row stands in signoff/pending as a tool limitation.
 
+**Timestep at ff_wcs.** With the 31 fF load on the comparators' buffers, the edges bench stopped with 'timestep too small' on clk at the first clock edge at ff with worst-case passives, a crossing outside CI. A 20 ps step limit on its transient runs it, and left every figure at the five sign-off corners unchanged (nominal runs), at 55% more CPU time.
+
 ## Datasheet benches
 
 **ngspice's $& takes no index.** The first cut of the loop bench's parameter file echoed `$&loads[0]`, and ngspice stopped with "&loads[0]: no such variable", which voided the phase margin row at tt (`signoff sim signoff/alnsmc.toml loop --corner tt`). The light and full load are now echoed from the scalar `load` inside the sweep, at its first and last point, and every figure the bench prints is unchanged.
@@ -153,8 +155,10 @@ Each block's shortest bench was run without mismatch at the four crossings that 
 | Weakest unit (mA) | 1.80 | 1.33 | 0.86 | 2.67 |
 | Pass device over one unit | 7.37 | 2.94 | 4.48 | 5.39 |
 | Bias current (uA) | 7.70 | 14.26 | 13.31 | 8.24 |
-| Lower and upper edge error (mV) | 0.01, -0.01 | 0.41, 0.39 | 0.01, 0.39 | 0.41, 0.39 |
-| Decision time, 1.2 mV past the trip point (ns) | 0.262 | 0.332 | 0.387 | 0.181 |
-| Comparators with buffers (uA) | 138 | 179 | 150 | 158 |
+| Lower and upper edge error (mV) | 0.01, -0.01 | 0.41, 0.39 | 0.01, -0.01 | 0.41, -0.01 |
+| Decision time, 1 mV past the trip point (ns) | 0.320 | 0.377 | 0.479 | 0.223 |
+| Comparators with buffers (uA) | 141 | 182 | 152 | 161 |
+
+The comparator rows come from a rerun of the edges bench alone at the four crossings (`signoff sim benches/crossings.toml edges --corner ss_high_cold,ff_low_hot,ss_bcs,ff_wcs --samples 0`) after the comparators' buffers became sg13g2_buf_4 with the register's 31 fF on each, on commit 131f1aa with the edges bench's 20 ps step limit. Before that limit the run at ff_wcs stopped with 'timestep too small' on clk at the first clock edge. The other rows are from commit a2c8aab.
 
 The two cold crossings have the least phase margin, as the analog loop's review found when the pass device was widened past 120 um. The light-load error at the two hot crossings is of the same size as at ff_hot and stands with the light_load row.

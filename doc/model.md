@@ -35,7 +35,7 @@ ngspice has no periodic noise analysis, so the comparator noise is an estimate. 
 
 ## Figures against the transistors
 
-The table holds the model bench's figures at the five corners, from `signoff sim build/work/model/scratch.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/work/model/run_final2` at commit 47becca with this work uncommitted (the register's d_cosim delay at 0.917 ns and buf_4 behind each comparator). The transistor step is the step bench's own deck, measured by measure/step.py's compute, and the model's step is measured by the same function. The step bench itself (`signoff sim signoff/alnsmc.toml step --corner ss_hot,tt -j 2 --out build/work/model/step_check`) gave the same figures to the last digit (59.73 ns and 72.86 mV at ss_hot, 16.75 ns and 38.56 mV at tt).
+The table holds the model bench's figures at the five corners from the CI run of commit 131f1aa (`signoff run signoff/alnsmc.toml`, the run that README.md names). A run of the bench before it was committed, on the same design, gave the same figures to the last digit. The transistor step is the step bench's own deck, measured by measure/step.py's compute, and the model's step is measured by the same function. The step bench of the same CI run gave the same figures to the last digit (59.73 ns and 72.86 mV at ss_hot, 16.75 ns and 38.56 mV at tt).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The table holds the model bench's figures at the five corners, from `signoff sim
 | Unity gain at full analog load, AC (MHz) | 10.62 | 6.263 | 6.72 | 24.74 | 23.76 |
 | Fitted pole at 0.1 mA (MHz) | 52.85 | 53.21 | 43.1 | 61.53 | 90.21 |
 | Fitted pole at full analog load (MHz) | 172.4 | 135.2 | 179.9 | 169.5 | 135.6 |
-| CPU time of the bench (s) | 54.17 | 51.58 | 57.03 | 60.25 | 69.09 |
+| CPU time of the bench (s) | 59.89 | 56.72 | 58.69 | 65.44 | 64.86 |
 
 The recovery error is |model - transistors| / transistors. Where the transistors' step never leaves the dead-zone (recovery 0, at ff_cold), a ratio means nothing: when the model stays inside too, the error is 0 %, and when the model alone leaves, it is 100 %, which fails the 15 % row (model_recovery). The droop is 1.5 to 6.1 mV below the transistors' at every corner, and the model ends the step one unit away from the transistors at tt, ss_hot and ss_cold, where the analog loop can carry the difference inside the dead-zone.
 
@@ -70,7 +70,7 @@ The model bench takes 52 to 69 CPU seconds a corner, of which the transistor ste
 
 ![Model against transistors](plots/model_vs_transistors.png)
 
-The plot is made by `python3 -m model.plot_step build/work/model/run_final2 tt,ss_hot doc/plots/model_vs_transistors.png` from the run above. `make model-plot` makes the same plot from its own run of the bench (build/model/plot), and did so at commit 47becca with the same figures (exit 0, 84 s).
+The plot was made by `make model-plot` at commit 131f1aa (exit 0, 87 s of wall time), which runs the bench at tt and ss_hot into build/model/plot and plots it with `python3 -m model.plot_step`. That run's figures equal the table's.
 
 ## Rows and the planted fault
 
@@ -78,25 +78,25 @@ The bench's figures feed three rows: model_recovery (recovery error at most 15 %
 
 ## Make targets
 
-The targets run outside CI. model/model.mk holds them, and the Makefile includes it. Each first runs the model bench at the corners it needs with `signoff sim $(MODEL_CONFIG) model --corner ... --out build/model/...` and reads model_params.json from there. MODEL_CONFIG defaults to signoff/alnsmc.toml, and the runs below used `MODEL_CONFIG=build/work/model/scratch.toml`, which adds the model bench to it.
+The targets run outside CI. model/model.mk holds them, and the Makefile includes it. Each first runs the model bench at the corners it needs with `signoff sim $(MODEL_CONFIG) model --corner ... --out build/model/...` and reads model_params.json from there. MODEL_CONFIG defaults to signoff/alnsmc.toml. The runs below are `make model-plot model-deadzone model-long model-mismatch`, in that order, on a clean checkout of commit 131f1aa. model-deadzone rewrites doc/plots/deadzone_sweep.png, which is why the later targets name the commit as 131f1aa-dirty.
 
 ### model-long
 
-`make -f Makefile -f model/model.mk model-long MODEL_CONFIG=build/work/model/scratch.toml` at commit 47becca (uncommitted model files), exit 0, 309 s of wall time. The load is a tile's: idle (0.1 mA) and full (10 mA) steps with 1 ns edges, random levels and ramps of 20 to 500 ns to random levels within 0.1 to 10 mA, each held for 20 to 200 clocks, 10,000 clocks in all (seed 7). A load change counts as recovered at the last sample outside the dead-zone before the next change, and unrecovered when it is still outside at the next change.
+`make model-long` at commit 131f1aa, exit 0, 317 s of wall time. The load is a tile's: idle (0.1 mA) and full (10 mA) steps with 1 ns edges, random levels and ramps of 20 to 500 ns to random levels within 0.1 to 10 mA, each held for 20 to 200 clocks, 10,000 clocks in all (seed 7). A load change counts as recovered at the last sample outside the dead-zone before the next change, and unrecovered when it is still outside at the next change.
 
 | Corner | cycles | load_changes | worst_recovery_ns | median_recovery_ns | unrecovered_changes | worst_droop_mv | worst_overshoot_mv | outside_pct | moves | moves_per_kcycle | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 60 | 445.3 | 13.9 | 3 | 37.29 | 70.36 | 7.591 | 110 | 11 | 22 |
-| ss_hot | 10000 | 60 | 519 | 49.31 | 6 | 72.29 | 131.4 | 12 | 354 | 35.4 | 21.63 |
-| ss_cold | 10000 | 60 | 519 | 18.83 | 5 | 44.22 | 88.56 | 9.343 | 190 | 19 | 23.45 |
-| ff_cold | 10000 | 60 | 0 | 0 | 0 | 21.07 | 16.52 | 0 | 0 | 0 | 27.02 |
-| ff_hot | 10000 | 60 | 519 | 9.623 | 5 | 31.62 | 61.01 | 8.867 | 84 | 8.4 | 19.92 |
+| tt | 1e+04 | 60 | 445.3 | 14.31 | 4 | 37.29 | 70.36 | 7.967 | 116 | 11.6 | 22.6 |
+| ss_hot | 1e+04 | 60 | 519 | 49.31 | 6 | 72.29 | 131.4 | 12 | 354 | 35.4 | 23.6 |
+| ss_cold | 1e+04 | 60 | 519 | 18.83 | 5 | 44.22 | 88.56 | 9.343 | 190 | 19 | 23 |
+| ff_cold | 1e+04 | 60 | 0 | 0 | 0 | 21.07 | 16.52 | 0 | 0 | 0 | 21.62 |
+| ff_hot | 1e+04 | 60 | 519 | 9.623 | 5 | 31.62 | 61.01 | 8.867 | 84 | 8.4 | 27.76 |
 
 Recovery is counted from the start of each change, so for a ramp it holds the ramp itself (up to 500 ns): the array follows a ramp a unit at a time, and vreg touches an edge of the window on the way. Of the steps, the worst is from 10 mA to idle (519 ns at ss_hot). vreg overshoots by up to 131 mV, the array falls to zero units within a few clocks, and from there only the 0.1 mA load and the array's leakage discharge the 1 nF, since the pass device can only source. The transistors behave the same way (alnsmc overview, Start-up, for an early release of rst_n). At ff_cold the analog loop alone carries 14 mA at vthl, so the array never moves.
 
 ### model-deadzone
 
-`make -f Makefile -f model/model.mk model-deadzone MODEL_CONFIG=build/work/model/scratch.toml` at commit 47becca, exit 0, 124 s. The half-width is swept from 5 to 25 mV (widths 10 to 50 mV) with the comparator offsets of the 25 mV edges. Each point runs the step bench's step, measured against its own window, and twelve static loads from 0.1 to 10 mA plus 5 mA for the ripple, each settled for 1.5 µs and watched for 400 ns.
+`make model-deadzone` at commit 131f1aa, exit 0, 128 s of wall time. The half-width is swept from 5 to 25 mV (widths 10 to 50 mV) with the comparator offsets of the 25 mV edges. Each point runs the step bench's step, measured against its own window, and twelve static loads from 0.1 to 10 mA plus 5 mA for the ripple, each settled for 1.5 µs and watched for 400 ns.
 
 tt:
 
