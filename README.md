@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-doc/datasheet.md is the datasheet. It holds every row with its limit, worst figure, corner and netlist, the interface rules, the known limits and the main curves. The figures below are the specification's own rows from the same run, the CI run of commit 131f1aa on 2026-12-22 (`.ci/run` on a fresh clone, the run under Run times). Each worst figure is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. The power array and the analog loop are drawn and every bench simulates their extracted netlists, while the comparators stay schematic with estimated wire loads, so every top-level figure comes from the extracted core with schematic comparators.
+doc/datasheet.md is the datasheet. It holds every row with its limit, worst figure, corner and netlist, the interface rules, the known limits and the main curves. The figures below are the specification's own rows from the same run, the CI run of commit e757e93 on 2026-12-22 (`.ci/run` on a fresh clone, the run under Run times). Each worst figure is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. The power array and the analog loop are drawn and every bench simulates their extracted netlists, while the comparators stay schematic with estimated wire loads, so every top-level figure comes from the extracted core with schematic comparators.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The drawn core (doc/plots, made by `make layout-plot`):
 
 ### Runs outside CI
 
-Longer runs are make targets. Each writes its results, failures too, to the document named in the table.
+Longer runs are make targets. Each writes its results, failures too, to the document named in the table. They ran on clean checkouts of commit 131f1aa, whose design is that of the CI run above (commit e757e93 added only a step limit to the edges bench).
 
 | Target | What it runs | Result | Record |
 |---|---|---|---|
@@ -78,7 +78,7 @@ Longer runs are make targets. Each writes its results, failures too, to the docu
 | `make step-down` | the 10 to 0.1 mA step at five corners | vreg back in the dead-zone within 816 ns at every corner, at worst at ss_cold after 103.8 mV of overshoot; at ff_cold no unit is on at 10 mA and vreg never leaves (commit 131f1aa) | doc/step_down.md |
 | `make model-long` | the model over 10,000 cycles of a random tile load at five corners | worst droop 72.3 mV and worst overshoot 131 mV, at ss_hot; the slowest return 519 ns, after a step from 10 mA to idle; 354 array moves at ss_hot and none at ff_cold (commit 131f1aa) | doc/model.md |
 | `make model-deadzone` | the model with the dead-zone width from 10 to 50 mV, tt and ss_hot | at 10 mV the array limit-cycles at ss_hot (18.5 mV peak to peak at 5 mA); from 15 mV up it is frozen at every load, and the recovery at ss_hot falls from 131 ns at 10 mV to 51 to 65 ns from 30 mV up (commit 131f1aa) | doc/model.md |
-| `make model-mismatch` | the model with comparator and OTA offsets from 30-sample sigmas, 1,000 samples a corner | MODEL_MISMATCH_RESULT | doc/model.md |
+| `make model-mismatch` | the model with comparator and OTA offsets from 30-sample sigmas, 1,000 samples a corner | every sample recovers within 100 ns (90 ns at worst, ss_hot) and holds the static error within 30 mV (27.7 mV at worst); the array is frozen at every load in all samples but 5 of 1,000 at ss_hot, which move once, late (commit 131f1aa) | doc/model.md |
 | `make crossings` | each block's shortest bench at four crossings of supply, temperature and passives | every block works, with figures in doc/design_notes.md (commit of that run named there) | doc/design_notes.md |
 
 ## Ports
@@ -105,12 +105,12 @@ The 50 mV window is shared by the comparator edge error, the analog loop's offse
 
 | Share | Budget | Measured | Bench |
 |---|---|---|---|
-| Comparator edge error, each edge | mean 1 mV, 3σ 6 mV | mean within 0.42 mV without mismatch; 3σ about the mean 4.4 to 5.8 mV, and 6.7 mV (low) and 6.3 mV (high) at ff_hot | edges, 30 samples at each corner |
+| Comparator edge error, each edge | mean 1 mV, 3σ 6 mV | mean within 0.42 mV without mismatch; 3σ about the mean 4.4 to 5.9 mV, and 6.6 mV (low) and 6.3 mV (high) at ff_hot | edges, 30 samples at each corner |
 | Analog loop offset | 3σ 4 mV | mean and 3σ within 3.7 mV | offset, 30 samples at each corner |
 | Ripple, peak to peak | 4 mV | at most 0.04 mV at 5 mA | ripple |
 | Analog loop swing over two unit steps | 24 mV | about 12 mV from 1.0 to 3.8 mA at tt (two 1.41 mA units) | loop, its operating points |
 
-The comparator's 3σ is up to 0.7 mV over its share at ff_hot, within the specification's 15 mV. The analog loop's load line is the part that does not fit: at 0.1 mA, with every unit off, vreg sits 16.5 to 23.4 mV above V_REF without mismatch, so with its offset a sample can sit above vthh with no unit left to remove (row light_load, in `signoff/pending`). The static error stays within the specification's 30 mV at every corner.
+The comparator's 3σ is up to 0.6 mV over its share at ff_hot, within the specification's 15 mV. The analog loop's load line is the part that does not fit: at 0.1 mA, with every unit off, vreg sits 16.5 to 23.4 mV above V_REF without mismatch, so with its offset a sample can sit above vthh with no unit left to remove (row light_load, in `signoff/pending`). The static error stays within the specification's 30 mV at every corner.
 
 ## Blocks
 
@@ -154,21 +154,21 @@ The runs outside CI are the targets under Runs outside CI. The datasheet's table
 
 ## Run times
 
-The whole CI run (`.ci/run` on a fresh clone of commit 131f1aa with an empty HOME: install, build, layout, extraction, tests and the sign-off runs of the three configurations) took 1014 s of wall time on 8 cores, which other runs shared, and ended SIGNOFF OPEN for alnsmc, with every failure on the pending list, and SIGNOFF PASS for power_array and analog_loop. The alnsmc run took 93.0 CPU minutes in its benches (ngspice's analysis time, the model bench's own CPU time and the flow's), and its planted faults 6.4 CPU minutes more. Each bench, summed over its runs:
+The whole CI run (`.ci/run` on a fresh clone of commit e757e93 with an empty HOME: install, build, layout, extraction, tests and the sign-off runs of the three configurations) took 1031 s of wall time on 8 cores, which other runs shared, and ended SIGNOFF OPEN for alnsmc, with every failure on the pending list, and SIGNOFF PASS for power_array and analog_loop. The alnsmc run took 96.0 CPU minutes in its benches (ngspice's analysis time, the model bench's own CPU time and the flow's), and its planted faults 6.6 CPU minutes more. Each bench, summed over its runs:
 
 | Bench | Runs | CPU time, all runs | Slowest run |
 |---|---|---|---|
-| static | 5 corners | 1735 s | 376 s |
-| edges | 30 samples and the nominal run at 5 corners | 1056 s | 10 s |
-| regulate | 5 corners | 767 s | 160 s |
-| step | 5 corners and 5 mismatch samples at ss_hot | 527 s | 60 s |
-| ripple | 5 corners | 436 s | 92 s |
-| model | 5 corners (block simulations, the transistor step and the model) | 306 s | 65 s |
-| offset | 30 samples at 5 corners | 274 s | 3 s |
-| reset | 5 corners | 218 s | 48 s |
+| static | 5 corners | 1713 s | 366 s |
+| edges | 30 samples and the nominal run at 5 corners | 1190 s | 11 s |
+| regulate | 5 corners | 784 s | 169 s |
+| step | 5 corners and 5 mismatch samples at ss_hot | 515 s | 74 s |
+| ripple | 5 corners | 471 s | 100 s |
+| model | 5 corners (block simulations, the transistor step and the model) | 324 s | 66 s |
+| offset | 30 samples at 5 corners | 282 s | 4 s |
+| reset | 5 corners | 225 s | 53 s |
 | iq | tt | 100 s | 100 s |
 | flow | once | 63 s | 63 s |
-| polarity | 5 corners | 55 s | 12 s |
-| loop, units, startup, startup_fast, startup_slow, psr, adaptive | 5 corners | 42 s | 4 s |
+| polarity | 5 corners | 47 s | 11 s |
+| loop, units, startup, startup_fast, startup_slow, psr, adaptive | 5 corners | 45 s | 4 s |
 
-The planted faults rerun their rows: unit_half_width_model reruns the model bench at 5 corners (351 s), preamplifier_load the edges bench's nominal run at 5 corners (30 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml and signoff/analog_loop.toml take under a minute each. The CPU times were taken with every core busy, and runs go faster on a quieter machine.
+The planted faults rerun their rows: unit_half_width_model reruns the model bench at 5 corners (351 s), preamplifier_load the edges bench's nominal run at 5 corners (45 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml and signoff/analog_loop.toml take under a minute each. The CPU times were taken with every core busy, and runs go faster on a quieter machine.

@@ -134,15 +134,15 @@ At ss_hot one 0.86 mA unit moves vreg by 7 to 11 mV along the analog loop's load
 
 The comparator offsets and the OTA's offset are drawn for 1,000 samples a corner (seed 11) from normal distributions about the model's nominal offsets, with the sigmas of 30 mismatch samples of the edges and offset benches (`signoff sim signoff/alnsmc.toml edges offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30 -j 2 --out build/model/mismatch_sigmas`, read from spec/values.csv as a sixth of each 3-sigma span). The sigmas came out at 1.48 to 2.22 mV for the comparators and 1.08 to 1.13 mV for the OTA. The OTA's offset shifts the analog loop's load line along vreg. Each sample runs the step bench's step and eight static loads from 0.1 to 10 mA, settled for 1.5 µs and watched for 500 ns. The static error is the largest |vreg - 0.9 V| at the end over the eight loads, and a sample counts as frozen when its array does not move at any of them.
 
-The first run, `make -f Makefile -f model/model.mk model-mismatch MODEL_CONFIG=build/work/model/scratch.toml` at commit 47becca, failed (exit 2) after both simulations had finished: signoff sim exits 1 when a row misses, and the edges and offset benches carry the pending row light_load (27.8 mV at ff_hot against 20 mV). The target now prints that status and goes on, since values.csv holds the sigmas either way. The table is from the target's last step, run by hand on the two finished run folders (`python3 -m model.mismatch build/model/mismatch build/model/mismatch_sigmas/spec/values.csv tt,ss_hot,ss_cold,ff_cold,ff_hot`).
+`make model-mismatch` at commit 131f1aa, exit 0, 1098 s of wall time. Its signoff sim of the edges and offset benches exits 1, because those benches carry the pending row light_load (27.8 mV at ff_hot against 20 mV), and the target prints that status and goes on, since values.csv holds the sigmas either way. A first run of the target stopped there, before the target was changed to go on.
 
 | Corner | sigma_low_mv | sigma_high_mv | sigma_loop_mv | samples | worst_recovery_ns | mean_recovery_ns | recovery_over_100ns | step_ended_outside | moved_before_step | worst_static_error_mv | static_error_over_30mv | frozen_fraction | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.721 | 1.566 | 1.106 | 1000 | 18.93 | 15.81 | 0 | 0 | 0 | 22.2 | 0 | 1 | 21.29 |
-| ss_hot | 1.903 | 1.945 | 1.107 | 1000 | 90.03 | 59.44 | 0 | 0 | 0 | 27.67 | 0 | 0.995 | 23.48 |
-| ss_cold | 1.619 | 1.481 | 1.132 | 1000 | 25.03 | 22.24 | 0 | 0 | 0 | 21.5 | 0 | 1 | 23.21 |
-| ff_cold | 1.747 | 1.556 | 1.091 | 1000 | 0 | 0 | 0 | 0 | 0 | 20.59 | 0 | 1 | 21.74 |
-| ff_hot | 2.218 | 2.102 | 1.075 | 1000 | 15.88 | 11.92 | 0 | 0 | 0 | 27.48 | 0 | 1 | 24.63 |
+| tt | 1.721 | 1.566 | 1.106 | 1000 | 18.93 | 15.81 | 0 | 0 | 0 | 22.2 | 0 | 1 | 31.05 |
+| ss_hot | 1.903 | 1.945 | 1.107 | 1000 | 90.03 | 59.44 | 0 | 0 | 0 | 27.67 | 0 | 0.995 | 26.21 |
+| ss_cold | 1.619 | 1.481 | 1.132 | 1000 | 25.03 | 22.24 | 0 | 0 | 0 | 21.5 | 0 | 1 | 25.9 |
+| ff_cold | 1.747 | 1.556 | 1.091 | 1000 | 0 | 0 | 0 | 0 | 0 | 20.59 | 0 | 1 | 23.52 |
+| ff_hot | 2.218 | 2.102 | 1.075 | 1000 | 15.88 | 11.92 | 0 | 0 | 0 | 27.48 | 0 | 1 | 28.12 |
 
 Every sample recovers within 100 ns (90 ns at worst, at ss_hot) and holds the static error within 30 mV. At ss_hot 5 of the 1,000 samples move the array once, and only once, at 5.2 or 10 mA during the 500 ns watch. vreg sits within a fraction of a millivolt of a threshold there, and one noisy decision adds or removes a unit, so these are late single moves rather than limit cycles. The static error reaches 27.7 mV at ss_hot and 10 mA, where the array settles just inside a lower edge that the sample's comparator offset has moved down.
 
