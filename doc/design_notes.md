@@ -77,7 +77,7 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **The comparators' real load.** The edges bench left the comparators' buffers unloaded. With the register's 31 fF on each, the decision time with sg13g2_buf_1 rose from 0.40 to 0.54 ns at ss_hot (no mismatch), over the 0.5 ns row. sg13g2_buf_4 gives 0.48 ns, and sg13g2_buf_2 0.49 ns. A wider output latch in the comparator (set devices 2 or 3 um) gave nothing or lost 0.07 ns, so the comparator is unchanged. With 30 samples the worst decision is 0.495 ns at ss_hot, within the row. The edges bench and the top level now carry the 31 fF.
 
-**Flow traps.** OpenSTA takes one of -early and -late per set_timing_derate call, and set_input_delay takes -max and -min in separate calls. A Tcl hook such as POST_FINAL_REPORT_TCL is sourced inside a procedure, so its variables must be global. sta::max_fanout_violation_count crashed openroad in a session that read the final database by hand, and report_check_types -violators gives the same counts. yosys-abc needs TMPDIR=/tmp.
+**Flow traps.** OpenSTA takes one of -early and -late per set_timing_derate call, and set_input_delay takes -max and -min in separate calls. A Tcl hook such as POST_FINAL_REPORT_TCL is sourced inside a procedure, so its variables must be global. sta::max_fanout_violation_count crashed openroad in a run that read the final database by hand, and report_check_types -violators gives the same counts. yosys-abc needs TMPDIR=/tmp.
 
 ## Loop model
 
