@@ -116,45 +116,37 @@ def test_garbled_file(tmp_path):
         load(path)
 
 
-@pytest.mark.parametrize("keys", [("comparator", "noise_uv"), ("loop", "full", "fu_hz"), ("delay", "register_ps"), ("vdd",)])
-def test_missing_key(tmp_path, keys):
+def assert_rejected(tmp_path, change):
+    """The parameter file with one change applied must not load."""
     data = json.loads(PARAMS.read_text())
-    parent = data
-    for key in keys[:-1]:
-        parent = parent[key]
-    del parent[keys[-1]]
+    change(data)
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         load(path)
+
+
+@pytest.mark.parametrize("keys", [("comparator", "noise_uv"), ("loop", "full", "fu_hz"), ("delay", "register_ps"), ("vdd",)])
+def test_missing_key(tmp_path, keys):
+    def remove(data):
+        parent = data
+        for key in keys[:-1]:
+            parent = parent[key]
+        del parent[keys[-1]]
+    assert_rejected(tmp_path, remove)
 
 
 @pytest.mark.parametrize("value", ["0.16", None, True, float("nan"), [1.0]])
 def test_not_a_number(tmp_path, value):
-    data = json.loads(PARAMS.read_text())
-    data["comparator"]["noise_uv"] = value
-    path = tmp_path / "model_params.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(ParameterError):
-        load(path)
+    assert_rejected(tmp_path, lambda data: data["comparator"].update(noise_uv=value))
 
 
 def test_table_not_a_number(tmp_path):
-    data = json.loads(PARAMS.read_text())
-    data["array"]["units"][1][3][4] = "1e-3"
-    path = tmp_path / "model_params.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(ParameterError):
-        load(path)
+    assert_rejected(tmp_path, lambda data: data["array"]["units"][1][3].__setitem__(4, "1e-3"))
 
 
 def test_short_unit_table(tmp_path):
-    data = json.loads(PARAMS.read_text())
-    data["array"]["units"][0].pop()
-    path = tmp_path / "model_params.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(ParameterError):
-        load(path)
+    assert_rejected(tmp_path, lambda data: data["array"]["units"][0].pop())
 
 
 @pytest.mark.parametrize("model, transistors, error", [

@@ -42,7 +42,7 @@ doc/datasheet.md is the datasheet. It holds every row with its limit, worst figu
 
 The run ends SIGNOFF OPEN for signoff/alnsmc.toml. Two rows of our own are missed and stand in `signoff/pending` with their best figures and reasons: light_load (vreg at 0.1 mA with every unit off, 27.8 mV at ff_hot with mismatch against 20 mV) and unit_latency (the falling clock edge to a unit's gate, 0.995 ns against 0.3 ns once the routed register's delay is in). Every planted fault was caught (4 of 4). signoff/power_array.toml and signoff/analog_loop.toml, with DRC, LVS and extraction of the two drawn cells, both end SIGNOFF PASS. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-The register's setup slack is met with little room. Its falling clock edge reaches on[15:0] 0.917 ns after the clk port at the slow library (1.08 V, 125 C) with the 5% derate, against the 0.92 ns that the half period leaves after the unit's driver, and the flip-flops' data arrive 0.027 ns early. The enable latch borrows time, which OpenSTA reports as a slack of exactly 0. doc/design_notes.md lists the clock trees that were tried. The transistor benches carry the routed 0.917 ns in the register's d_cosim model.
+The register's setup slack is met with little room. Its falling clock edge reaches on[15:0] 0.917 ns after the clk port at the slow library (1.08 V, 125 C) with the 5% derate, against the 0.92 ns that the half period leaves after the unit's driver, and the flip-flops' data arrive 0.027 ns early (report_checks on the routed design of `make flow`, which the CI run's flow bench repeats). The enable latch borrows time, which OpenSTA reports as a slack of exactly 0. doc/design_notes.md lists the clock trees that were tried. The transistor benches carry the routed 0.917 ns in the register's d_cosim model.
 
 ![Load step at tt and ss_hot](doc/plots/datasheet_step.png)
 

@@ -60,7 +60,7 @@ Failures met while building the regulator, each with its cause and the fix. Figu
 
 **Planting the clock-gate fault.** A first copy of the R3 fault (latch open while clk is low, OR gate kept) passed the RTL bench, because while decisions change only in the high phase it behaves like the correct gate. The planted copy now uses the AND gate of a rising-edge gate, which the bench catches.
 
-**The register's output budget through the flow.** The routed register (flow/run.py, slow library at 1.08 V and 125 C with the 5% derate) first reached on[k] 1.061 ns after the falling clk edge, against the 0.92 ns that the half period leaves once the unit's inverter and gate (0.08 ns) are taken off, so setup slack was -0.141 ns. The path was the clk port (0.03 ns), two clock buffers ahead of the gate (0.22 ns), the gate (a nor2b, 0.13 ns), a root and a leaf buffer for the sixteen flip-flops (0.30 ns, since Liberty's fanout limit of 8 rules out one driver) and the flip-flop (0.37 ns). The stock tree puts the two buffers ahead of the gate because it balances the enable latch against the flip-flops. The enable needs some of that delay, because it arrives at 0.5 ns and the OR of up and down and the latch bring it to the gate just after the falling edge. These were tried, with setup slack at the slow corner:
+**The register's output budget through the flow.** The routed register (flow/run.py, slow library at 1.08 V and 125 C with the 5% derate) first reached on[k] 1.061 ns after the falling clk edge, against the 0.92 ns that the half period leaves once the unit's inverter and gate (0.08 ns) are taken off, so setup slack was -0.141 ns. The path was the clk port (0.03 ns), two clock buffers ahead of the gate (0.22 ns), the gate (a nor2b, 0.13 ns), a root and a leaf buffer for the sixteen flip-flops (0.30 ns, since Liberty's fanout limit of 8 rules out one driver) and the flip-flop (0.37 ns). The stock tree puts the two buffers ahead of the gate because it balances the enable latch against the flip-flops. The enable needs some of that delay, because it arrives at 0.5 ns and the OR of up and down and the latch bring it to the gate just after the falling edge. These were tried, each a run of flow/run.py on a scratch copy of flow/ between commits 1ef3c9b and 47becca, with setup slack at the slow corner:
 
 | Attempt | Setup slack | What moved |
 |---|---|---|
@@ -73,9 +73,9 @@ Failures met while building the regulator, each with its cause and the fix. Figu
 | buf_4, tree on the gated net alone | -0.063 ns | outputs met by 0.10 ns, data setup failed |
 | buf_4, tree on the gated net alone, one buf_1 ahead of the gate | 0.000 ns | every check met |
 
-Up and down each fan out to seven cells (31 fF with the wiring), and the comparators' sg13g2_buf_1 gave them edges so slow that the enable reached the latch 0.63 ns after the rising edge. The comparators now drive the register through sg13g2_buf_4, and flow/clock_tree.tcl places one buf_1 between clk and the gate and builds the tree below the gate alone. Every check is then met at both corners: the worst output is 0.0027 ns early, the flip-flops' data 0.027 ns, the gating check 0.065 ns, and the enable latch borrows, which OpenSTA reports as a slack of exactly 0. The margin is small but the flow is deterministic (OR_SEED 1, NUM_CORES 2), and the flow bench reprints it on every run. d_cosim now carries the routed 0.917 ns. The row unit_latency (0.3 ns from the falling edge to a unit's gate) cannot hold with a real register behind a clock gate, and stands in signoff/pending at 0.97 to 1.00 ns.
+Up and down each fan out to seven cells (31 fF with the wiring), and the comparators' sg13g2_buf_1 gave them edges so slow that the enable reached the latch 0.63 ns after the rising edge. The comparators now drive the register through sg13g2_buf_4, and flow/clock_tree.tcl places one buf_1 between clk and the gate and builds the tree below the gate alone. Every check is then met at both corners (`make flow`, and report_checks on its routed design for the split by path): the worst output is 0.0027 ns early, the flip-flops' data 0.027 ns, the gating check 0.065 ns, and the enable latch borrows, which OpenSTA reports as a slack of exactly 0. The margin is small but the flow is deterministic (OR_SEED 1, NUM_CORES 2), and the flow bench reprints it on every run. d_cosim now carries the routed 0.917 ns. The row unit_latency (0.3 ns from the falling edge to a unit's gate) cannot hold with a real register behind a clock gate, and stands in signoff/pending at 0.97 to 1.00 ns.
 
-**The comparators' real load.** The edges bench left the comparators' buffers unloaded. With the register's 31 fF on each, the decision time with sg13g2_buf_1 rose from 0.40 to 0.54 ns at ss_hot (no mismatch), over the 0.5 ns row. sg13g2_buf_4 gives 0.48 ns, and sg13g2_buf_2 0.49 ns. A wider output latch in the comparator (set devices 2 or 3 um) gave nothing or lost 0.07 ns, so the comparator is unchanged. With 30 samples the worst decision is 0.495 ns at ss_hot, within the row. The edges bench and the top level now carry the 31 fF.
+**The comparators' real load.** The edges bench left the comparators' buffers unloaded. With the register's 31 fF on each, the decision time with sg13g2_buf_1 rose from 0.40 to 0.54 ns at ss_hot (no mismatch), over the 0.5 ns row. sg13g2_buf_4 gives 0.48 ns, and sg13g2_buf_2 0.49 ns. A wider output latch in the comparator (set devices 2 or 3 um) gave nothing or lost 0.07 ns, so the comparator is unchanged. These came from copies of the edges deck with each buffer and load, run by `signoff sim` at ss_hot (and ss_cold for the latch) without mismatch on commit 47becca. With 30 samples the worst decision is 0.495 ns at ss_hot sample 10, within the row (CI run of e757e93). The edges bench and the top level now carry the 31 fF.
 
 **Flow traps.** OpenSTA takes one of -early and -late per set_timing_derate call, and set_input_delay takes -max and -min in separate calls. A Tcl hook such as POST_FINAL_REPORT_TCL is sourced inside a procedure, so its variables must be global. sta::max_fanout_violation_count crashed openroad in a run that read the final database by hand, and report_check_types -violators gives the same counts. yosys-abc needs TMPDIR=/tmp.
 
