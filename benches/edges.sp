@@ -53,6 +53,12 @@ crh rh 0 1n
 * comparators and their buffers
 xlow vcomp 0 clk thl rl up comparator
 xhigh vcomp 0 clk rh thh down comparator
+* the comparators' own wiring, estimated, as at the top level
+xwirecompclk clk 0 cparasitic c=10f
+xwirecompl thl 0 cparasitic c=3f
+xwirecomprl rl 0 cparasitic c=3f
+xwirecomprh rh 0 cparasitic c=3f
+xwirecomph thh 0 cparasitic c=3f
 xbufl upx up vbuf 0 sg13g2_buf_4
 xbufh downx down vbuf 0 sg13g2_buf_4
 * the routed register's input pins and wiring

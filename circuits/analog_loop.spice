@@ -6,7 +6,7 @@
 
 .subckt analog_loop vin vss vreg vsense vref
 xbias vin vss nbias bias
-xota vin vss vref vsense amp mirror nbias ota
+xota vin vss vref vsense amp mirror gate nbias ota
 xbuf vin vss amp gate nbias buffer
 xpass vin gate vreg pass_device
 

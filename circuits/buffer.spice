@@ -3,7 +3,7 @@
 
 * follower
 * Bulk tied to source: the device sits in its own isolated p-well.
-xmf vin in gate gate sg13_lv_nmos w=48u l=0.4u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 0.4 um: low V_t for the light-load ceiling, short for little gate load on the OTA
+xmf vin in gate gate sg13_lv_nmos w=72u l=0.4u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u $ 0.4 um: low V_t for the light-load ceiling, short for little gate load on the OTA; 72u for a smaller V_GS at light load
 
 * fixed sink
 * It sets the slew of the pass gate at light load. A quarter of this made the array limit-cycle after the 10 mA step.
@@ -12,5 +12,5 @@ xmfix gate nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * adaptive sink
 xms sense gate vin vin sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum-width copy of the pass device, about 1:500 in place
 xmd sense sense vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode of the adaptive mirror, long for matching with xma
-xma gate sense vss vss sg13_lv_nmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 1.75 x, about 30 uA at full analog current; 2 x took the loop over 200 uA at tt
+xma gate sense vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 x: deepens the wider follower's V_GS at full analog current, where the range is measured
 .ends buffer

@@ -2,29 +2,27 @@
 
 .subckt comparator vin vss clk inp inn out
 
-* wire loads
-xwclk clk vss cparasitic c=5f
-xwinp inp vss cparasitic c=3f
-xwinn inn vss cparasitic c=3f
-
 * Preamplifier. It keeps the latch's input pair, whose kick shifted both edges
 * by about 2 mV, off the threshold net, and its gain divides the latch offset.
-* The resistor tail and loads hold the gain between 4.7 and 7 at the five
+* The resistor tail and loads hold the gain between 4.6 and 6.6 at the five
 * corners without a bias line.
-xrtail ptail vss vss rppd w=0.5u l=27u $ about 48 uA at tt, enough bandwidth to settle a 2.4 mV step within 1.7 ns
+xrtail1 ptail tmid vss rppd w=0.5u l=13.5u $ with xrtail2 about 48 uA at tt, enough bandwidth to settle a 2.4 mV step within 1.7 ns
+xrtail2 tmid vss vss rppd w=0.5u l=13.5u $ second half, so both tail halves sit in the resistor array
 xpa an inp ptail vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 30 um2 for 1 mV sigma on the pair, W/L of 120 for a gm/Id near 16 at tt
 xpb ap inn ptail vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ equal to xpa
-xrla vin an vss rppd w=0.5u l=36u $ 0.4 V drop at tt for a gain of about 6 (4.7 at ss_hot)
-xrlb vin ap vss rppd w=0.5u l=36u $ equal to xrla
+xrla1 vin amid vss rppd w=0.5u l=16u $ 32 um with xrla2, gain 5.8 at tt and 4.6 at ss_hot, where the 0.36 V drop leaves the pair 20 mV above V_DSsat
+xrla2 amid an vss rppd w=0.5u l=16u $ halves for the common-centroid array
+xrlb1 vin bmid vss rppd w=0.5u l=16u $ equal to xrla1
+xrlb2 bmid ap vss rppd w=0.5u l=16u $ equal to xrla2
 
 * StrongARM latch
 xtail tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ full switch, the preamplifier gain makes a weak tail unnecessary
 xinp dp ap tail vss sg13_lv_nmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 2 um2, its offset is divided by the preamplifier gain, and l=0.25u has a lower Vt than 0.13u
 xinn dn an tail vss sg13_lv_nmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ equal to xinp
-xlatp on op dp vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.25 um for the lowest Vt, since 1.14 V at ss_cold leaves little above Vtn+Vtp. Wider gave no less offset
-xlatn op on dn vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xlatp
-xlpp on op vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length for regeneration speed
-xlpn op on vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xlpp
+xlatp on op dp vss sg13_lv_nmos w=2u l=0.25u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 0.25 um for the lowest Vt, since 1.14 V at ss_cold leaves little above Vtn+Vtp. Wider gave no less offset. Two 1 um fingers, drawn ABBA with xlatn
+xlatn op on dn vss sg13_lv_nmos w=2u l=0.25u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ equal to xlatp
+xlpp on op vin vin sg13_lv_pmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ minimum length for regeneration speed, two 0.5 um fingers drawn ABBA
+xlpn op on vin vin sg13_lv_pmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ equal to xlpp
 
 * precharge
 xpon on clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ resets the node well inside the 1 ns low phase

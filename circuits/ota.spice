@@ -1,5 +1,5 @@
-* Five-transistor OTA, NMOS input pair
-.subckt ota vin vss inp inn out mirror nbias
+* Five-transistor OTA, NMOS input pair, with a steered pull-up onto the pass gate
+.subckt ota vin vss inp inn out mirror lift nbias
 
 * input pair
 * Matched 1:1, so the balance point has no built-in offset. The load line at 0.1 mA is placed by
@@ -10,9 +10,20 @@ xm2 out inp tail vss sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.6
 * mirror
 * Wide for a small V_SG: the diode node sits high, near the output's level at light load, and
 * leaves xm1 room above the tail at ss_hot.
-xm3 mirror mirror vin vin sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ twenty 4 um fingers; 96u gained 1 mV at light load and lost 2 deg at ss 1.32 V 0 C
-xm4 out mirror vin vin sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ equal to xm3
+xm3 mirror mirror vin vin sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u $ 32 fingers of 4 um, 8 um per tail unit; 112u left light_load at 20.2 mV at ff_hot
+xm4 out mirror vin vin sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u $ equal to xm3
 
 * tail
-xm5 tail nbias vss vss sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 12 bias units, 113 uA at tt
+xm5 tail nbias vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u $ 16 bias units; 12 left 46 deg at ss 1.32 V 0 C, and 18 gained only 0.2 deg more
+
+* steered pull-up
+* Near the top of its range the OTA output can no longer lift the follower's V_GS. Once out rises
+* above the diode node, this pair steers one bias unit through the 8:7 mirror into the pass gate,
+* where it stands in for most of the fixed sink's current. Below the diode node it is off, so the
+* sink's full slew and the follower's heavy-load V_GS are untouched.
+xm6 pull out ltail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, about 1 fF on out
+xm7 vin mirror ltail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xm6: a skew that shifts the threshold up cost 1 mV at light load for 1 deg
+xm8 ltail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one bias unit, matched to the buffer's fixed sink
+xm9 pull pull vin vin sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ eight 1 um fingers
+xm10 lift pull vin vin sg13_lv_pmos w=7u l=1u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u $ 7/8 of the unit: the follower keeps about an eighth of the fixed sink, which covers the mismatch of the two units
 .ends ota

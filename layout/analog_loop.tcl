@@ -77,7 +77,6 @@ units microns
 
 # Rows and buses, in um. The vin and vreg buses take the same assumed 1 mA per um of metal3 as the
 # power array, for the pass device's 8 mA at ff_hot.
-set width 116.4
 set vss_bus {3.6 6.6}
 set vss_via {3.8 6.4}
 set ptap_via {7.05 7.25}
@@ -97,7 +96,8 @@ set t_sense 18.4
 set t_pbias 19.2
 set t_gate 19.2
 set t_kick 20.0
-set t_mirror 22.0
+set t_pull 16.8
+set t_mirror 21.2
 set t_amp 22.8
 set t_vref 11.95
 
@@ -187,14 +187,16 @@ via 20.0 2.1 via1 m1 m2
 column 20.0 2.1 [expr {[lindex $vss_bus 0] + 0.8}]
 pbox 19.9 [expr {[lindex $vss_bus 0] + 0.2}] 20.1 [expr {[lindex $vss_bus 0] + 0.8}] via2
 
-# OTA mirror: one row of forty fingers, drains split ABBA between mirror (A) and amp (B)
+# OTA mirror: one row of 64 fingers, drains split ABBA between mirror (A, xm3) and amp (B, xm4)
 set x_mirror 25.4
+set mirror_fingers 64
+set x_dummy_r [expr {$x_mirror + 0.88 * $mirror_fingers + 1.4}]
 device sg13_lv_pmos xota_dummy_l 22.6 $y_pmos w 4 l 0.5 nf 2 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
-device sg13_lv_pmos xota_mirror $x_mirror $y_pmos w 4 l 0.5 nf 40 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
-device sg13_lv_pmos xota_dummy_r 62.0 $y_pmos w 4 l 0.5 nf 2 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
+device sg13_lv_pmos xota_mirror $x_mirror $y_pmos w 4 l 0.5 nf $mirror_fingers topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
+device sg13_lv_pmos xota_dummy_r $x_dummy_r $y_pmos w 4 l 0.5 nf 2 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
 
 # dummies: every terminal on vin, tied through metal1 to the n-tap strip
-foreach x {22.6 62.0} {
+foreach x [list 22.6 $x_dummy_r] {
     pbox [expr {$x + 0.31}] [expr {$y_pmos + 0.07}] [expr {$x + 2.37}] [expr {$y_pmos + 0.44}] m1
     pbox [expr {$x + 0.31}] [expr {$y_pmos + 4.0}] [expr {$x + 0.61}] 34.9 m1
 }
@@ -202,8 +204,9 @@ foreach x {22.6 62.0} {
 # The generator leaves a metal1 pad on each gate contact, too small alone, so the bar is drawn whole.
 # Sources and drains get one via1 each, at the end where they leave, so that their metal2 columns
 # do not run side by side over the fingers. That keeps about 10 fF off the amp node.
-pbox [expr {$x_mirror + 0.46}] [expr {$y_pmos + 0.07}] [expr {$x_mirror + 35.66}] [expr {$y_pmos + 0.23}] m1
-for {set k 0} {$k <= 40} {incr k} {
+set mirror_end [expr {$x_mirror + 0.46 + 0.88 * $mirror_fingers}]
+pbox [expr {$x_mirror + 0.46}] [expr {$y_pmos + 0.07}] $mirror_end [expr {$y_pmos + 0.23}] m1
+for {set k 0} {$k <= $mirror_fingers} {incr k} {
     set x [expr {$x_mirror + 0.46 + 0.88 * $k}]
     if {$k % 2 == 0} {
         pbox [expr {$x - 0.1}] [expr {$y_pmos + 4.0}] [expr {$x + 0.1}] [expr {$y_pmos + 4.2}] via1
@@ -215,7 +218,6 @@ for {set k 0} {$k <= 40} {incr k} {
     }
 }
 pgate [expr {$x_mirror + 0.46}] [expr {$y_pmos + 0.07}] $t_mirror
-track [expr {$x_mirror + 0.46}] [expr {$x_mirror + 0.46 + 0.88 * 39}] $t_mirror
 
 # OTA input pair: sixteen two-finger units abutted on shared sources, ABBA. A units (xm1, gate vsense)
 # have their gate bar on top, B units (xm2, gate vref) at the bottom, placed 0.19 um lower so the
@@ -265,10 +267,11 @@ foreach x [list [expr {$x_pair - 3.06}] [expr {$pair_end + 1.0}]] {
 }
 
 # tail under the pair, its drains up into the tail bus and its gate out to the left
-set x_tail [expr {$x_pair + 14.23 - 8.43}]
-device sg13_lv_nmos xota_m5 $x_tail $y_tail w 2 l 1 nf 12 topc 1 botc 0 viagate 0
-pbox [expr {$x_tail + 0.15}] [expr {$y_tail + 2.32}] [expr {$x_tail + 16.71}] [expr {$y_tail + 2.48}] m1
-for {set j 0} {$j <= 12} {incr j} {
+set tail_fingers 16
+set x_tail [expr {$x_pair + 14.23 - 0.15 - 0.69 * $tail_fingers}]
+device sg13_lv_nmos xota_m5 $x_tail $y_tail w 2 l 1 nf $tail_fingers topc 1 botc 0 viagate 0
+pbox [expr {$x_tail + 0.15}] [expr {$y_tail + 2.32}] [expr {$x_tail + 0.15 + 1.38 * $tail_fingers}] [expr {$y_tail + 2.48}] m1
+for {set j 0} {$j <= $tail_fingers} {incr j} {
     set x [expr {$x_tail + 0.15 + 1.38 * $j}]
     if {$j % 2 == 0} {
         to_vss $x [expr {$y_tail + 0.5}]
@@ -282,31 +285,48 @@ pbox 24.35 [expr {$y_tail + 2.25}] 24.65 [expr {$y_tail + 2.55}] m1
 via 24.5 [expr {$y_tail + 2.4}] via1 m1 m2
 to_track 24.5 [expr {$y_tail + 2.4}] $t_nbias
 
-# Follower in its isolated p-well: nBuLay 1.4 um past the guard ring's active, an n-well ring
-# from 0.5 to 1.7 um past it with an n-tap ring on vin, and the psd guard ring on the source.
-# The generator's own deep n-well ring fails nmosi.d, so the ring is drawn here.
-set x_follower 67.19
-set y_follower 29.39
-# With its guard ring the generator's cell reaches 0.46 um left of and below its origin.
-set fx [expr {$x_follower + 0.46}]
-set fy [expr {$y_follower + 0.46}]
-set p [sg13g2::sg13_lv_nmos_defaults]
-foreach {key value} {w 4 l 0.4 nf 12 guard 1 conn_gates 1 viasrc 80 viadrn 80 doports 0} {
-    dict set p $key $value
-}
-box values ${fx}um ${fy}um ${fx}um ${fy}um
-magic::gencell sg13g2::sg13_lv_nmos xbuf_mf {*}$p
-set guard [list [expr {$fx - 0.15}] [expr {$fy - 0.15}] [expr {$fx + 10.53}] [expr {$fy + 5.33}]]
-pbox {*}[grown $guard 1.4] dnwell
-ring {*}[grown $guard 1.7] 1.2 nwell
-ring {*}[grown $guard 1.25] 0.3 nsd
-ring {*}[grown $guard 1.18] 0.16 nsc
-ring {*}[grown $guard 1.23] 0.26 m1
+# Follower in its isolated p-well. The generator's guard ring is left out, and a p-tap strip at the
+# right end, strapped to the source, ties the well, because the well's junction to vin loads the
+# pass gate and a full ring made the well 27 fF larger. The nBuLay reaches 1.25 um past the active
+# and our own n-well ring runs from 0.4 to 1.55 um past it, just over nmosi.b and nmosi.c. The kit's
+# deep n-well ring fails nmosi.d, so the ring is drawn here.
+set follower_width 72
+set follower_fingers [expr {$follower_width / 4}]
+set well_margin 1.25
+set ring_inner 0.4
+# The PMOS row's n-well stops 1.3 um outside the nBuLay: the kit derives nBuLay under it (NBL.b).
+set row_margin [expr {$well_margin + 1.3}]
+set x_follower [expr {$x_dummy_r + 2.8 + $row_margin}]
+set y_follower 30.07
+device sg13_lv_nmos xbuf_mf $x_follower $y_follower w 4 l 0.4 nf $follower_fingers conn_gates 1 viasrc 80 viadrn 80
+# fx and fy: where the cell would start with a guard ring, which the offsets below were taken from
+set fx [expr {$x_follower - 0.36}]
+set fy [expr {$y_follower - 0.22}]
+
+# p-tap strip 0.21 um from the last source, as the generator spaces its guard ring
+set diffusion_end [expr {$x_follower + 0.78 * $follower_fingers + 0.3}]
+set x_tap [expr {$diffusion_end + 0.36}]
+set y1_tap [expr {$y_follower + 0.37}]
+set y2_tap [expr {$y_follower + 4.37}]
+pbox [expr {$x_tap - 0.15}] $y1_tap [expr {$x_tap + 0.15}] $y2_tap psd
+pbox [expr {$x_tap - 0.08}] [expr {$y1_tap + 0.07}] [expr {$x_tap + 0.08}] [expr {$y2_tap - 0.07}] psc
+pbox [expr {$x_tap - 0.13}] [expr {$y1_tap + 0.02}] [expr {$x_tap + 0.13}] [expr {$y2_tap - 0.02}] m1
+
+# The active of the well, device and tap, sets every ring around it
+set well_active [list $x_follower $y1_tap [expr {$x_tap + 0.15}] $y2_tap]
+set ring_outer [expr {$well_margin + 0.3}]
+pbox {*}[grown $well_active 0.3] pwell
+pbox {*}[grown $well_active $well_margin] dnwell
+ring {*}[grown $well_active $ring_outer] [expr {$ring_outer - $ring_inner}] nwell
+ring {*}[grown $well_active 1.1] 0.3 nsd
+ring {*}[grown $well_active 1.03] 0.16 nsc
+ring {*}[grown $well_active 1.08] 0.26 m1
 
 # drains to vin on metal3, tying the n-tap ring on the way
 set y_drain [expr {$fy + 3.6}]
 set y_source [expr {$fy + 1.4}]
-for {set k 0} {$k <= 12} {incr k} {
+set follower_end [expr {$fx + 0.51 + 0.78 * $follower_fingers}]
+for {set k 0} {$k <= $follower_fingers} {incr k} {
     set x [expr {$fx + 0.51 + 0.78 * $k}]
     if {$k % 2 == 0} {
         pbox [expr {$x - 0.1}] [expr {$y_source - 0.1}] [expr {$x + 0.1}] [expr {$y_source + 0.1}] via2
@@ -314,34 +334,85 @@ for {set k 0} {$k <= 12} {incr k} {
         pbox [expr {$x - 0.1}] [expr {$y_drain - 0.1}] [expr {$x + 0.1}] [expr {$y_drain + 0.1}] via2
     }
 }
-pbox [expr {$fx + 0.3}] [expr {$y_drain - 0.2}] [expr {$fx + 10.1}] [lindex $vin_bus 0] m3
-set y_nring [expr {[lindex $guard 3] + 1.1}]
-via [expr {$fx + 5.2}] $y_nring via1 m1 m2
-pbox [expr {$fx + 5.1}] [expr {$y_nring - 0.1}] [expr {$fx + 5.3}] [expr {$y_nring + 0.1}] via2
+pbox [expr {$fx + 0.3}] [expr {$y_drain - 0.2}] [expr {$follower_end + 0.23}] [lindex $vin_bus 0] m3
+set y_nring [expr {[lindex $well_active 3] + 0.95}]
+set x_nring [expr {($fx + $follower_end) / 2}]
+via $x_nring $y_nring via1 m1 m2
+pbox [expr {$x_nring - 0.1}] [expr {$y_nring - 0.1}] [expr {$x_nring + 0.1}] [expr {$y_nring + 0.1}] via2
 
-# sources to the gate net on metal3, tying the guard ring, then down to the gate track
-set x_gate 80.6
+# sources to the gate net on metal3, tying the p-tap, then down to the gate track
+set x_gate [expr {[lindex $well_active 2] + $ring_outer + 0.5}]
 pbox [expr {$fx + 0.3}] [expr {$y_source - 0.3}] [expr {$x_gate + 0.15}] [expr {$y_source + 0.3}] m3
-set x_gring [expr {[lindex $guard 2] - 0.15}]
-via $x_gring $y_source via1 m1 m2
-pbox [expr {$x_gring - 0.1}] [expr {$y_source - 0.1}] [expr {$x_gring + 0.1}] [expr {$y_source + 0.1}] via2
+via $x_tap $y_source via1 m1 m2
+pbox [expr {$x_tap - 0.1}] [expr {$y_source - 0.1}] [expr {$x_tap + 0.1}] [expr {$y_source + 0.1}] via2
 pbox [expr {$x_gate - 0.15}] [expr {$t_gate - 0.2}] [expr {$x_gate + 0.15}] [expr {$y_source + 0.3}] m3
 
 # gate bar out to the left and down to the amp track
-set x_amp 65.3
+set x_amp [expr {[lindex $well_active 0] - $row_margin + 0.5}]
 pbox $x_amp [expr {$fy + 0.225}] [expr {$fx + 1.0}] [expr {$fy + 0.515}] m2
 to_track $x_amp [expr {$fy + 0.515}] $t_amp
-track [expr {$x_mirror + 0.46 + 0.88}] $x_amp $t_amp
 
-# Pass device in two halves of thirty 2 um fingers, the sense PMOS between them on the same gate bar
-set x_pass_a 81.4
-set x_sense 97.6
-set x_pass_b 99.0
-device sg13_lv_pmos xpass_a $x_pass_a $y_pmos w 2 l 0.13 nf 30 topc 0 botc 1 viagate 0
+# Steering pair under the follower, xm6 (gate amp) and xm7 (gate mirror) side by side in the same
+# orientation, sources on ltail to the left, with their tail xm8 beside them. xm7's drain rises
+# into the follower's n-tap ring, the nearest vin.
+set x_m6 [expr {$x_amp + 0.45}]
+set x_m7 [expr {$x_m6 + 2.4}]
+set x_m8 [expr {$x_m7 + 2.4}]
+set y_ltail [expr {$y_nmos - 0.6}]
+device sg13_lv_nmos xota_m6 $x_m6 $y_nmos w 1 l 0.5 nf 1 topc 1 botc 0 viagate 0
+device sg13_lv_nmos xota_m7 $x_m7 $y_nmos w 1 l 0.5 nf 1 topc 1 botc 0 viagate 0
+device sg13_lv_nmos xota_m8 $x_m8 $y_nmos w 2 l 1 nf 1 topc 1 botc 0 viagate 0
+foreach x [list $x_m6 $x_m7 $x_m8] {
+    column [expr {$x + 0.15}] [expr {$y_nmos + 0.5}] [expr {$y_ltail - 0.1}]
+}
+pbox [expr {$x_m6 + 0.05}] [expr {$y_ltail - 0.1}] [expr {$x_m8 + 0.25}] [expr {$y_ltail + 0.1}] m2
+ngate [expr {$x_m6 + 0.15}] [expr {$y_nmos + 1.4}] $t_amp
+to_track [expr {$x_m6 + 1.03}] [expr {$y_nmos + 1.0}] $t_pull
+ngate [expr {$x_m7 + 0.15}] [expr {$y_nmos + 1.4}] $t_mirror
+set x_m7d [expr {$x_m7 + 1.03}]
+set y_ring_bottom [expr {[lindex $well_active 1] - 0.95}]
+column $x_m7d [expr {$y_nmos + 1.0}] $y_ring_bottom
+via $x_m7d $y_ring_bottom via1 m1 m2
+ngate [expr {$x_m8 + 0.15}] [expr {$y_nmos + 2.4}] $t_nbias
+to_vss [expr {$x_m8 + 1.53}] [expr {$y_nmos + 0.5}]
+
+track [expr {$x_mirror + 0.46 + 0.88 * 3}] [expr {$x_m6 + 0.15}] $t_amp
+track [expr {$x_mirror + 0.46}] [expr {$x_m7 + 0.15}] $t_mirror
+
+# Steered pull-up mirror right of the follower: xm9 (diode, pull) and xm10 (lift, onto the gate
+# track) side by side on one gate bar
+set x_row2 [expr {[lindex $well_active 2] + $row_margin}]
+set x_m9 [expr {$x_row2 + 0.52}]
+set x_m10 [expr {$x_m9 + 1.38 * 8 + 1.4}]
+device sg13_lv_pmos xota_m9 $x_m9 $y_pmos w 1 l 1 nf 8 topc 0 botc 1 viagate 0
+device sg13_lv_pmos xota_m10 $x_m10 $y_pmos w 1 l 1 nf 7 topc 0 botc 1 viagate 0
+pbox [expr {$x_m9 + 0.46}] [expr {$y_pmos + 0.07}] [expr {$x_m10 + 0.46 + 1.38 * 7}] [expr {$y_pmos + 0.23}] m1
+pgate [expr {$x_m9 + 0.46}] [expr {$y_pmos + 0.07}] $t_pull
+foreach {x0 fingers yt} [list $x_m9 8 $t_pull $x_m10 7 $t_gate] {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x0 + 0.46 + 1.38 * $k}]
+        if {$k % 2 == 0} {
+            to_vin $x [expr {$y_pmos + 1.3}]
+        } else {
+            to_track $x [expr {$y_pmos + 0.5}] $yt
+        }
+    }
+}
+track [expr {$x_m6 + 1.03}] [expr {$x_m9 + 0.46 + 1.38 * 7}] $t_pull
+
+# Pass device in two halves, the sense PMOS between them on the same gate bar
+set pass_fingers 52
+set fingers_a [expr {($pass_fingers + 1) / 2}]
+set fingers_b [expr {$pass_fingers / 2}]
+set x_pass_a [expr {$x_m10 + 1.38 * 7 + 1.4}]
+set x_sense [expr {$x_pass_a + 0.51 * $fingers_a + 0.9}]
+set x_pass_b [expr {$x_sense + 1.4}]
+set pass_end [expr {$x_pass_b + 0.46 + 0.51 * $fingers_b}]
+device sg13_lv_pmos xpass_a $x_pass_a $y_pmos w 2 l 0.13 nf $fingers_a topc 0 botc 1 viagate 0
 device sg13_lv_pmos xbuf_ms $x_sense $y_pmos w 0.15 l 0.13 nf 1 topc 0 botc 1 viagate 0
-device sg13_lv_pmos xpass_b $x_pass_b $y_pmos w 2 l 0.13 nf 30 topc 0 botc 1 viagate 0
-foreach x0 [list $x_pass_a $x_pass_b] {
-    for {set k 0} {$k <= 30} {incr k} {
+device sg13_lv_pmos xpass_b $x_pass_b $y_pmos w 2 l 0.13 nf $fingers_b topc 0 botc 1 viagate 0
+foreach {x0 fingers} [list $x_pass_a $fingers_a $x_pass_b $fingers_b] {
+    for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$x0 + 0.46 + 0.51 * $k}]
         if {$k % 2 == 0} {
             to_vin $x [expr {$y_pmos + 2.3}]
@@ -356,32 +427,36 @@ pbox [expr {$x_sense + 0.88}] [expr {$y_pmos + 0.415}] [expr {$x_sense + 1.18}] 
 to_vin [expr {$x_sense + 0.46}] [expr {$y_pmos + 0.5}]
 to_track [expr {$x_sense + 1.03}] [expr {$y_pmos + 0.5}] $t_sense
 
-# pass gate bar, joined to the follower's source at x_gate
-pbox [expr {$x_gate - 0.15}] [expr {$y_pmos + 0.07}] [expr {$x_pass_b + 15.76}] [expr {$y_pmos + 0.23}] m1
-via $x_gate [expr {$y_pmos + 0.15}] via1 m1 m2
-pbox [expr {$x_gate - 0.1}] [expr {$y_pmos + 0.05}] [expr {$x_gate + 0.1}] [expr {$y_pmos + 0.25}] via2
+# pass gate bar, down to the gate track at its left end
+pbox [expr {$x_pass_a + 0.31}] [expr {$y_pmos + 0.07}] $pass_end [expr {$y_pmos + 0.23}] m1
+pgate [expr {$x_pass_a + 0.46}] [expr {$y_pmos + 0.07}] $t_gate
 
-# Buffer sinks under the pass device: fixed xmfix, adaptive pair xmd and xma
-device sg13_lv_nmos xbuf_mfix 84.0 $y_nmos w 2 l 1 nf 1 topc 1 botc 0 viagate 0
-device sg13_lv_nmos xbuf_md 88.0 $y_nmos w 2 l 1 nf 1 topc 1 botc 0 viagate 0
-device sg13_lv_nmos xbuf_ma 92.0 $y_nmos w 3.5 l 1 nf 1 topc 1 botc 0 viagate 0
-to_vss 84.15 [expr {$y_nmos + 0.5}]
-to_track 85.53 [expr {$y_nmos + 2.0}] $t_gate
-ngate 84.15 [expr {$y_nmos + 2.4}] $t_nbias
-to_vss 88.15 [expr {$y_nmos + 0.5}]
-to_track 89.53 [expr {$y_nmos + 2.0}] $t_sense
-ngate 88.15 [expr {$y_nmos + 2.4}] $t_sense
-to_vss 92.15 [expr {$y_nmos + 0.5}]
-to_track 93.53 [expr {$y_nmos + 3.5}] $t_gate
-ngate 92.15 [expr {$y_nmos + 3.9}] $t_sense
+# Buffer sinks under the pass device: fixed xmfix, adaptive pair xmd and xma. The 6 um xma stands
+# on the tail's row so that its gate stays under the tracks.
+set x_fix [expr {$x_pass_a + 2.6}]
+set x_md [expr {$x_fix + 4.0}]
+set x_ma [expr {$x_md + 4.0}]
+device sg13_lv_nmos xbuf_mfix $x_fix $y_nmos w 2 l 1 nf 1 topc 1 botc 0 viagate 0
+device sg13_lv_nmos xbuf_md $x_md $y_nmos w 2 l 1 nf 1 topc 1 botc 0 viagate 0
+device sg13_lv_nmos xbuf_ma $x_ma $y_tail w 6 l 1 nf 1 topc 1 botc 0 viagate 0
+to_vss [expr {$x_fix + 0.15}] [expr {$y_nmos + 0.5}]
+to_track [expr {$x_fix + 1.53}] [expr {$y_nmos + 2.0}] $t_gate
+ngate [expr {$x_fix + 0.15}] [expr {$y_nmos + 2.4}] $t_nbias
+to_vss [expr {$x_md + 0.15}] [expr {$y_nmos + 0.5}]
+to_track [expr {$x_md + 1.53}] [expr {$y_nmos + 2.0}] $t_sense
+ngate [expr {$x_md + 0.15}] [expr {$y_nmos + 2.4}] $t_sense
+to_vss [expr {$x_ma + 0.15}] [expr {$y_tail + 0.5}]
+to_track [expr {$x_ma + 1.53}] [expr {$y_tail + 6.0}] $t_gate
+ngate [expr {$x_ma + 0.15}] [expr {$y_tail + 6.4}] $t_sense
 
-track 2.65 84.15 $t_nbias
-track $x_gate 93.53 $t_gate
-track 88.15 [expr {$x_sense + 1.03}] $t_sense
+track 2.65 [expr {$x_fix + 0.15}] $t_nbias
+track $x_gate [expr {$x_ma + 1.53}] $t_gate
+track [expr {$x_md + 0.15}] [expr {$x_sense + 1.03}] $t_sense
 
 # n-well of the PMOS row and its n-tap strip, kept 1 um clear of the follower's ring. The kit
 # derives nBuLay under a wide n-well, and that must stay 1.5 um from the follower's own.
-lassign [grown $guard 2.7] rx1 ry1 rx2 ry2
+set width [expr {$pass_end + 1.64}]
+lassign [grown $well_active $row_margin] rx1 ry1 rx2 ry2
 foreach {x1 x2} [list 0.7 $rx1 $rx2 [expr {$width - 0.7}]] {
     pbox $x1 28.8 $x2 35.0 nwell
     pbox [expr {$x1 + 0.1}] 34.32 [expr {$x2 - 0.1}] 34.9 m1
@@ -397,7 +472,7 @@ pbox 0.57 7.07 [expr {$width - 0.57}] 7.23 psc
 # buses and ports
 pbox 0.0 [lindex $vss_bus 0] $width [lindex $vss_bus 1] m3
 pbox 0.0 [lindex $vin_bus 0] $width [lindex $vin_bus 1] m3
-pbox $x_pass_a [lindex $vreg_bus 0] [expr {$x_pass_b + 16.22}] [lindex $vreg_bus 1] m3
+pbox $x_pass_a [lindex $vreg_bus 0] [expr {$pass_end + 0.46}] [lindex $vreg_bus 1] m3
 port_label vin 0.0 [lindex $vin_bus 0] 2.0 [lindex $vin_bus 1] m3
 port_label vss 0.0 [lindex $vss_bus 0] 2.0 [lindex $vss_bus 1] m3
 port_label vreg $x_pass_a [lindex $vreg_bus 0] [expr {$x_pass_a + 2.0}] [lindex $vreg_bus 1] m3

@@ -20,9 +20,47 @@ Failures met while building the regulator, each with its cause and the fix. Figu
 
 **A long pair latched the OTA at ss_hot.** With a 48u/0.5u pair and a 32u/1u mirror the loop sat at vreg = 1.09 V at 0.1 mA and ss_hot. The wide, long pair ran in weak inversion with its tail at 0.53 V, while the 1 um PMOS diode needed 0.59 V of V_SG and put the diode node at 0.55 V, so the diode-side input device fell into triode and the mirror starved. An 80u/0.5u mirror lifts the diode node to about 0.69 V at ss_hot, 0.18 V above the tail.
 
-**Light load is set by the top of the OTA's range.** At 0.1 mA the pass gate must sit within 0.28 V (ff_hot) to 0.45 V (ss_hot) of vin, so the OTA output must reach near vin, where its mirror output device is close to triode and the large-signal gain is only 10 to 13. vreg then sits 16.5 to 23.4 mV above V_REF without mismatch. What helped was a higher diode node (a 32u mirror gave 32 mV at ss_hot, 96u gave 19 mV) and a small follower V_GS (0.4 um follower). Two fixed-sink units instead of one raised the error to 50 to 80 mV at the hot corners, and half a unit gained 1 to 4 mV. A 24u/1u pair reached 15 to 20 mV but crossed at 93 MHz at ff_cold against an OTA pole of 100 MHz (24 deg of margin). The light_load row is not met, and a change to the output stage is the next thing to try.
+**Light load is set by the top of the OTA's range.** At 0.1 mA the pass gate must sit within 0.28 V (ff_hot) to 0.45 V (ss_hot) of vin, so the OTA output must reach near vin. At DC the OTA output sits above its diode node by the follower's V_GS plus the difference between the diode's V_SG and the pass device's, and vreg sits above V_REF by that amount over the OTA's gain of 10 to 13. At ss_hot the two V_SG are equal and the follower's 0.21 V is all of it, while at ff_hot the pass device needs 0.11 V less V_SG than the diode. vreg then sat 16.5 to 23.4 mV above V_REF without mismatch. A higher diode node (96u mirror) and a small follower V_GS (0.4 um follower) helped a little. Two fixed-sink units instead of one raised the error to 50 to 80 mV at the hot corners, and half a unit gained 1 to 4 mV. A 24u/1u pair reached 15 to 20 mV but crossed at 93 MHz at ff_cold against an OTA pole of 100 MHz (24 deg of margin).
 
-**Range against phase margin.** A 144u pass device reached 4.6 units at vthl + 4 mV and ss_hot but left 44.8 deg at ff_cold, and 132u gave 4.1 units but 42.8 and 44.2 deg at the cold crossings (ss at 1.32 V and 0 C, ff with worst-case passives). The pass device is 120u, which gives 3.7 units at ss_hot, so the range trades one for one against the margin at the cold crossings.
+**Light-load levers compared.** Every figure below is from `signoff sim` of the offset and loop benches on scratch copies of the analog loop's schematic, without mismatch, at design time. The range is the loop bench's range_units at vthl + 4 mV.
+
+| Lever | light_error_mv ss_hot, ff_hot | Range at ss_hot (units) | Phase margin | Verdict |
+|---|---|---|---|---|
+| As drawn (120u pass, 48u follower) | 20.2, 23.4 | 3.71 | 75.1 ss_hot, 63.4 ff_hot | light_load missed |
+| HV pass device, 2200u/0.4u (same range as the LV 120u) | 14.0, 11.8 | 3.90 | 38.3 ss_hot, 14.9 ff_hot, -3.4 ff_cold | gate pole 16 to 22 MHz, rejected |
+| PMOS mirror of the diode node onto the pass gate, 4u, 8u, 12u | 18.8, 17.0, 13.2 (ss_hot) | 3.56, 3.38, 3.15 | 52.2 to 52.8 ff_cold | range lost, and 16u latches |
+| Steered pull-up (chosen), with the other sizes below | 13.4, 14.5 | 3.49 | 52.3 ff_cold | light_load met |
+
+The HV device gives only about a sixth of the LV current per width at the gate floor, so it needs about 2200 um for the same 3.6 mA at ss_hot. Its gate then pulls the pass-gate pole down to 16 to 22 MHz and the loop is unstable at the cold corners, and every deck would also need the kit's HV corner library.
+
+**The diode-node pull-up is a constant current.** A PMOS from vin to the pass gate with its gate on the OTA's diode node was meant to source more when vreg is high. In a 5T OTA the output carries no DC current, so the diode side carries half the tail at every DC load, and the pull-up only steals a fixed part of the sink. That cost range at ss_hot (3.71 to 3.15 units at 12u) and the sink's slew. At 16u it sourced more than the 10 uA sink, and the loop settled at vreg = 0.61 V at ss_hot. There the OTA output had fallen onto its tail, its output device was in triode, and the two sides of the pair again carried half the tail each, so the pull-up held the pass device off (offset bench, ss_hot, scratch copy).
+
+**Steered pull-up.** The OTA now has a second output, lift. A 1u/0.5u NMOS pair compares the OTA output with its diode node and steers one bias unit through an 8:7 PMOS mirror into the pass gate. At light load the output sits 0.15 to 0.25 V above the diode node, the unit is steered, and the pull-up supplies 7/8 of the fixed sink, so the follower runs at about an eighth of its current and its V_GS falls by 0.06 to 0.08 V. From mid-load down the output is below the diode node and the pull-up is off, so the sink's full slew and the follower's V_GS at full analog current are as before. The pull-up never exceeds the fixed sink, because both come from one bias unit and the mirror is 8:7, so the follower cannot cut off and leave the gate without its low impedance. A skew that moves the steering threshold up by about 60 mV gave back 1 deg at ss 1.32 V 0 C but cost 1 mV at light load, so the pair is matched.
+
+The other sizes follow from the range and the margin. The follower is 72u (light load, but range down 0.5 units), the adaptive mirror 1:3 (range back up), the mirror 128u and the tail 16 units (light load, then the OTA pole), and the pass device first 112u, then 104u for the margin at the cold crossings (below). The figures here are with 112u. On the schematic (`signoff sim signoff/alnsmc.toml offset loop units adaptive --schematic`, design time):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| light_error_mv, no mismatch | 13.6 | 13.4 | 13.5 | 13.0 | 14.5 |
+| light_load, mean + 3 sigma of 30 samples (mV) | 17.5 | 17.4 | 17.3 | 17.0 | 18.9 |
+| Range at vthl + 4 mV (units) | 4.74 | 3.49 | 6.23 | 4.66 | 2.90 |
+| Phase margin (deg) | 58.3 | 69.7 | 55.3 | 52.3 | 60.6 |
+
+loop_offset stays within 3.6 mV at 3 sigma, adaptive_gain is 0.17 at worst, and pass_ratio is 3.97 at ff_hot. At the cold crossings the margin is 46.8 deg (ss_high_cold) and 49.3 deg (ff_wcs) without the p-well junction (`signoff sim benches/crossings.toml loop offset --schematic`). On the schematic at tt and ss_hot (`signoff sim signoff/alnsmc.toml regulate step static iq --corner tt,ss_hot --schematic`) the controller current is 343.6 uA at tt, recovery 61.7 ns and droop 82.2 mV at ss_hot (72.9 mV before), the static error 20.7 mV with no move, and the regulate error 23.7 mV at ss_hot, in the 5 mA phase with two units on. recovery_mismatch is 62.1 ns at worst over 5 samples at ss_hot.
+
+**Phase margin with the p-well junction at the cold crossings.** With the junction in the netlist (see Layout), the drawn 48u follower's loop lost 2.0 deg at ff_cold (53.7 to 51.7), 2.8 deg at ss_high_cold (49.5 to 46.8) and 2.1 deg at ff_wcs (50.1 to 48.0). With the steered design's 72u follower and a 112u pass device, a scratch copy of the schematic with a 114 fF junction gave 44.1 deg at ss_high_cold and 47.2 deg at ff_wcs. Two load points set it: at 1 mA the partly steered pull-up leaves the follower little current and the gate pole falls to 97 MHz against a crossing of 31 MHz, and at 3 mA the OTA pole (54 MHz) sits close to the 44 MHz crossing. We tried four changes on that copy (`signoff sim` of the loop and offset benches with `--schematic` at ss_hot, ff_hot, ff_cold and the two cold crossings, design time):
+
+| Change | Margin at ss_high_cold | Margin at ff_wcs | light_error_mv at ff_hot | Range at ss_hot (units) |
+|---|---|---|---|---|
+| None (72u follower, 112u pass device, 16-unit tail) | 44.1 | 47.2 | 14.5 | 3.49 |
+| 48u follower, 82 fF junction | 44.5 | 47.3 | 16.2 | 3.88 |
+| Pull-up mirror 6:8 instead of 7:8 | 44.4 | 47.4 | 15.1 | 3.49 |
+| OTA tail of 20 units | 46.9 | 49.9 | 15.9 | 3.67 |
+| 104u pass device (chosen) | 46.0 | 48.9 | 14.1 | 3.24 |
+
+The smaller follower and the weaker pull-up cost light-load error for almost no margin, and the larger tail costs 40 uA and 1.5 mV at light load, which the 30 samples of light_load cannot spare. The pass device is now 104u. On the same schematic the step at ss_hot recovers in 59.2 ns, and its five mismatch samples within 87.6 ns against 62.1 ns with 112u, while the error of the regulate bench is 19.2 mV at ss_hot (`signoff sim` of step with `--samples 5` and of regulate, `--schematic`, design time). The range at vthl is what the five samples spend, so it is not cut further.
+
+**Range against phase margin.** (Before the steered pull-up.) A 144u pass device reached 4.6 units at vthl + 4 mV and ss_hot but left 44.8 deg at ff_cold, and 132u gave 4.1 units but 42.8 and 44.2 deg at the cold crossings (ss at 1.32 V and 0 C, ff with worst-case passives). The pass device is 120u, which gives 3.7 units at ss_hot, so the range trades one for one against the margin at the cold crossings.
 
 **The adaptive sink sets the gate floor.** Cutting the adaptive mirror from 1:2 to 1:1 saved 20 uA at full analog current but took the range at ss_hot from 4.1 to 3.5 units, because the adaptive current deepens the follower's V_GS exactly where the range is measured. The mirror is 1:1.75, which keeps the loop at 196 uA at tt.
 
@@ -115,7 +153,7 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 ## Layout
 
-**Deep n-well ring.** The kit's `sg13g2::deep_nwell_draw` failed KLayout's nmosi.d on a test follower, because its ring overlaps the nBuLay by 0.365 um against 0.62 um. We draw our own n-well ring, 0.9 um over the nBuLay, with the nBuLay 1.4 um past the active.
+**Deep n-well ring.** The kit's `sg13g2::deep_nwell_draw` failed KLayout's nmosi.d on a test follower, because its ring overlaps the nBuLay by 0.365 um against 0.62 um. We draw our own n-well ring, 0.85 um over the nBuLay, with the nBuLay 1.25 um past the active.
 
 **Source strap across the n-tap ring.** A metal1 strap from the follower's source crossed the closed n-tap ring and shorted its source to vin (Magic warned that the ports were shorted). The ring stays on metal1 and the strap lands inside it from metal3.
 
@@ -142,6 +180,10 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 **Fingers extracted one by one.** Magic extracted each finger as a device of its own, 178 MOS in the loop against 18 in the schematic, and with both blocks drawn the step at tt took 127 s of ngspice time and static 915 s, over the 10 minutes a run may take. The kit's model also scales a device's outer gate fringe by 1/ng, so per-finger devices each carried a whole device's fringe, and the loop's margin at ff_cold read 49.1 degrees. `make extracted` merges each device's fingers into one instance with ng fingers (layout/merge_fingers.py), which signoff checks against the schematic, and the configurations simulate that netlist: 53.7 degrees at ff_cold, and the step at tt in 42 s.
 
 **Margin at the cold crossings.** On the per-finger netlist the loop had 44.5 degrees at ss with 1.32 V and 0 C and 45.5 degrees at ff with worst-case passives, against 47.2 and 48.2 on the schematic with its wire estimates. The merged netlist is rerun there by `make crossings`.
+
+**Follower's guard ring on the pass gate.** The first drawing of the steered loop kept the generator's guard ring around the 72 um follower, inside a well 17.84 um by 7.96 um with the nBuLay 1.25 um past the ring. The junction came to 107.2 fF, and amp carried 58.0 fF of wiring, 13.9 fF of it to the follower's source, mostly the guard ring beside the gate bars. The loop bench on the extracted loop gave 45.55 degrees at ss_high_cold and 48.51 at ff_wcs (`signoff sim benches/crossings.toml loop --corner ss_high_cold,ff_wcs`, design-time run on the merged netlist). The follower is now generated without the ring and a p-tap strip at its right end ties the well, which shrank it to 17.35 um by 6.50 um. The junction fell to 80.7 fF, amp to 51.1 fF with 7.0 fF to the source, and the margin rose to 46.44 degrees at ss_high_cold and 49.15 at ff_wcs (same command, design-time run). Moving the mirror track 0.4 um further from the amp track took another 2.8 fF off amp.
+
+**Amp node over its budget again.** The steered loop's amp node carries 51.1 fF of Magic's wiring against the 40 fF that the plan budgets for the OTA output, because the mirror grew from 80 to 128 um a side and the follower from 48 to 72 um, and most of the wiring is coupling inside those devices (amp to vin 14.9 fF, to the mirror 14.5 fF). The loop still meets its margin at every corner, 52.3 degrees at worst at ff_cold (`signoff run signoff/analog_loop.toml`, merged netlist of `make extracted`).
 
 ## Crossings
 

@@ -21,22 +21,26 @@ The on inputs run under the vreg bus to the bottom edge.
 
 ## Analog loop
 
-The cell is 116.4 um by 45.4 um. Two device rows face each other across a routing channel: PMOS on top with their sources rising on metal2 to the vin bus, NMOS below with their sources falling to the vss bus. Drains and gates drop into the channel on metal2 and land with a via2 on metal3 tracks, one track per net. Columns from the two rows are kept apart in x, so they never meet in the channel.
+The cell is 160.8 um by 45.4 um. Two device rows face each other across a routing channel: PMOS on top with their sources rising on metal2 to the vin bus, NMOS below with their sources falling to the vss bus. Drains and gates drop into the channel on metal2 and land with a via2 on metal3 tracks, one track per net. Columns from the two rows are kept apart in x, so they never meet in the channel.
 
 From left to right the blocks are:
 
 - Bias. The start-up pull-up xms1 and the PMOS pair xm3 and xm4 sit in the top row, and xm1, xm2, xms2 and xms3 in the bottom row. The rppd resistor (1 um by 40 um, 'bar 0') lies on its side under the vss bus, with nsrc on its left pad and vss on its right.
-- OTA. The PMOS mirror is one generator device of forty 4 um fingers with a shared gate bar. Its twenty drain columns go ABBA to mirror (xm3) and amp (xm4). Under it, the input pair is sixteen two-finger units abutted on shared source columns, also ABBA. A units (xm1, gate vsense) have their gate bar on top and B units (xm2, gate vref) at the bottom, so each gate net has its own metal1 strip. The pair's columns fall halfway between the mirror's, so both sets of drains can reach the amp and mirror tracks without meeting. Each row has a dummy at both ends with every terminal on its supply. The tail xm5 sits under the pair, with its drains and the pair's sources on the tail bus between them.
-- Follower. xmf (twelve 4 um fingers) sits in its isolated p-well in the top row, as described below. Its drains rise on metal3 straight into the vin bus, and its sources leave on a metal3 strap to the right, which drops to the gate track and picks up the pass device's gate bar on the way.
-- Pass device. Two halves of thirty 2 um fingers share one gate bar, with the sense PMOS xms between them at the same pitch and orientation. The drains fall into the vreg bus in the channel. The buffer's sinks xmfix, xmd and xma sit under it in the bottom row.
+- OTA. The PMOS mirror is one generator device of 64 fingers of 4 um with a shared gate bar. Its 32 drain columns go ABBA to mirror (xm3) and amp (xm4). Under its left half, the input pair is sixteen two-finger units abutted on shared source columns, also ABBA. A units (xm1, gate vsense) have their gate bar on top and B units (xm2, gate vref) at the bottom, so each gate net has its own metal1 strip. The pair's columns fall halfway between the mirror's, so both sets of drains can reach the amp and mirror tracks without meeting. Each row has a dummy at both ends with every terminal on its supply. The tail xm5 (sixteen 2 um fingers) sits under the pair, with its drains and the pair's sources on the tail bus between them.
+- Steering pair. xm6 (gate amp) and xm7 (gate mirror) sit side by side in the bottom row under the follower, in the same orientation, with their sources joined on metal2 to the drain of their tail xm8 beside them. xm7's drain rises into the follower's n-tap ring, which is the nearest vin.
+- Follower. xmf (eighteen 4 um fingers) sits in its isolated p-well in the top row, as described below. Its drains rise on metal3 straight into the vin bus, and its sources leave on a metal3 strap to the right, which drops to the gate track.
+- Pull-up mirror. The diode xm9 (eight 1 um fingers) and xm10 (seven) sit side by side on one gate bar, right of the follower. xm9's drains and the bar go to the pull track, and xm10's drains to the gate track.
+- Pass device. Two halves of 26 fingers of 2 um share one gate bar, with the sense PMOS xms between them at the same pitch and orientation. The bar drops to the gate track at its left end, and the drains fall into the vreg bus in the channel. The buffer's sinks xmfix, xmd and xma sit under it in the bottom row, xma (6 um) on the tail's row so that its gate stays below the tracks.
 
-The vin and vreg buses are metal3, 8 um and 8.4 um wide, on the same assumed 1 mA per um as the power array. The p-tap strip runs the full width above the vss bus, and the n-tap strip runs along the top of the PMOS row. The PMOS row's n-well stops 1 um short of the follower's ring, because the kit derives nBuLay under any wide n-well and that must keep 1.5 um from the follower's own (NBL.b).
+The follower's finger count and the pass device's come from one variable each (`follower_width`, in 4 um fingers, and `pass_fingers`), and every position to their right follows from them.
+
+The vin and vreg buses are metal3, 8 um and 8.4 um wide, on the same assumed 1 mA per um as the power array. The p-tap strip runs the full width above the vss bus, and the n-tap strip runs along the top of the PMOS row. The PMOS row's n-well stops 1.3 um short of the follower's nBuLay, because the kit derives nBuLay under any wide n-well and that must keep 1.5 um from the follower's own (NBL.b).
 
 | Port | Layer | Place |
 |---|---|---|
 | vin | metal3 | top bus, y 37.2 to 45.2 um |
 | vss | metal3 | bottom bus, y 3.6 to 6.6 um |
-| vreg | metal3 | bus under the pass device, x 81.4 to 115.2 um, y 20.0 to 28.4 um |
+| vreg | metal3 | bus under the pass device, x 129.9 to 159.6 um, y 20.0 to 28.4 um |
 | vsense | metal3 | track at y 18.4 um, left of the input pair |
 | vref | metal3 | track at y 11.95 um, left of the input pair |
 
@@ -44,10 +48,12 @@ Magic writes no EXTBlock (111/0) for rppd, and LVS then sees no resistor. The sc
 
 A few generator outputs needed help. Small devices (the 0.15 um wide PMOS) get metal1 pads under the minimum area, so their contacts are padded. Long-channel and multi-finger devices get separate metal1 pads on each gate contact, so every gate bar is painted whole. The weak pull-up's gate bar ends 0.09 um from its drain pad, so both ends are cut back by 0.08 um after the flatten.
 
-In the mirror and the pair every source and drain column has a single via1 at the end where it leaves the device, so the metal2 of neighbouring sources and drains does not run side by side over the fingers. That took the amp node from 51 fF to 41 fF of wiring. The rest is mostly coupling inside the devices (amp to the mirror's gates 12 fF, to the follower's source 9 fF, to vin 8 fF), which the schematic's 5 fF estimate left out. On the per-finger netlist the loop bench's OTA pole at tt fell from 65 MHz (schematic with the estimates) to 50 MHz and the phase margin from 58.8 to 56.0 degrees.
+In the mirror and the pair every source and drain column has a single via1 at the end where it leaves the device, so the metal2 of neighbouring sources and drains does not run side by side over the fingers. The mirror track runs at y 21.2 um, 1.2 um below the amp track, which took 2.8 fF off amp against the tracks' first pitch of 0.8 um. Magic finds 51.1 fF of wiring on amp, mostly coupling inside the devices: to vin 14.9 fF, to the mirror 14.5 fF, to vss 8.1 fF and to the follower's source 7.0 fF. The gate net carries 40.1 fF of Magic's wiring and the 80.7 fF junction of the follower's p-well. On the loop bench the phase margin is 52.3 degrees at ff_cold, and at the cold crossings 46.4 degrees (ss_high_cold) and 49.1 degrees (ff_wcs).
 
-Magic extracts each finger as its own transistor, so its netlist holds 178 MOS against 18 in the schematic. The configurations simulate the netlist of `make extracted` instead, which merges each device's fingers into one instance with ng fingers and summed diffusion areas (layout/merge_fingers.py), and keeps every extracted capacitor. That is the form the kit's model expects: it scales a device's outer gate fringe by 1/ng, so sixty one-finger devices carry sixty times the fringe of one sixty-finger device. On the loop bench at ff_cold the per-finger netlist gave 49.1 degrees and the merged one gives 53.7 (`signoff run signoff/analog_loop.toml`, with and without `-D merged=`), and the step at tt takes 42 s of ngspice time with both blocks drawn, against 127 s per finger (`signoff sim signoff/alnsmc.toml step --corner tt` on each netlist).
+Magic extracts each finger as its own transistor, so its netlist holds 223 MOS against 23 in the schematic. The configurations simulate the netlist of `make extracted` instead, which merges each device's fingers into one instance with ng fingers and summed diffusion areas (layout/merge_fingers.py), and keeps every extracted capacitor. That is the form the kit's model expects: it scales a device's outer gate fringe by 1/ng, so sixty one-finger devices carry sixty times the fringe of one sixty-finger device. On the loop bench at ff_cold the per-finger netlist of the earlier loop gave 49.1 degrees and the merged one 53.7 (`signoff run signoff/analog_loop.toml`, with and without `-D merged=`), and the step at tt took 42 s of ngspice time with both blocks drawn, against 127 s per finger (`signoff sim signoff/alnsmc.toml step --corner tt` on each netlist).
 
 ## Isolated p-well
 
-The source follower of the analog loop needs its own p-well. A test device showed how: a `dnwell` rectangle (nBuLay) 1.4 um past the active, with our own n-well ring over it from 0.5 to 1.7 um past the active and an n-tap ring on metal1. The kit's `sg13g2::deep_nwell_draw` is not used, because its ring overlaps the nBuLay by 0.365 um and nmosi.d asks for 0.62 um. The device's psd guard ring, strapped to the source, ties the well. Magic then extracts the body on the source net, so the schematic needs no extra element.
+The source follower of the analog loop needs its own p-well. The follower is generated without the kit's guard ring, and a p-tap strip of 0.3 um at its right end, 0.21 um from the last source as the generator spaces its own ring, ties the well. The strip is strapped through via1 and via2 to the metal3 source strap, so Magic extracts the body on the source net and the schematic needs no extra element. Around the device and the strip, a `dnwell` rectangle (nBuLay) reaches 1.25 um past the active (nmosi.b asks for 1.24 um), our own n-well ring runs from 0.4 to 1.55 um past it (nmosi.c asks for 0.39 um), and an n-tap ring on metal1 sits inside the n-well ring. We paint pwell 0.3 um past the active, clear of the ring. The kit's `sg13g2::deep_nwell_draw` is not used, because its ring overlaps the nBuLay by 0.365 um and nmosi.d asks for 0.62 um.
+
+Magic drops the junction between the p-well and the deep n-well, which sits between the pass gate and vin. `make extracted` therefore runs layout/merge_fingers.py with `--junction build/layout/analog_loop.mag gate vin`, which reads the deep n-well drawn in the .mag and adds the junction as a capacitor at zero bias, from the area and perimeter rules of the kit's dpwdnw diode model. The present well is 17.35 um by 6.50 um, which gives 80.7 fF. Zero bias is the largest value the junction takes, so the loop's margin is read on the safe side. The kit's own dpwdnw subcircuit cannot be used there, since signoff rejects it in an extracted netlist ('dpwdnw is not defined'), even with the kit's diode library in spice.include. tests/test_junction.py fails when the simulated netlist lacks the junction.
