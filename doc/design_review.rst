@@ -209,3 +209,60 @@ Review of the first cut
        operating point. The clocked decks run at reltol 1e-3 (half the CPU time, the step's figures moved by
        0.01 ns), static runs 170 ns levels and a 0.8 us fall, and an edges run takes about 5 s.
      - CPU time of each bench and the sum, in the README.
+
+Review of the drawn core
+------------------------
+
+D1 to D3 came from reading the CI run of the drawn core with its netlists and the regulator under
+mismatch. M3 came from a reading of the revised plan for the light-load end. The other findings of those
+two reviews (D4 to D9, M1, M2, M4 and M5) concern the register's timing, rows of our own, the documents
+and the coarse-fine mode, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ff_hot, 0.1 mA, every unit off, regulator mismatch sample 5: vreg settled 25.3 mV above V_REF,
+       outside the window with no unit left to remove. Without mismatch the load line already sat 16.5 to
+       23.4 mV high, because the OTA output had to reach within 0.15 V of vin, where its gain is 10 to 13.
+     - serious
+     - A steered pull-up in the OTA: a small pair compares the OTA output with its diode node and, near
+       the top of the range, steers one bias unit through an 8:7 mirror into the pass gate, so the follower
+       needs little V_GS there. With it a 72u follower, a 128u mirror, a 16-unit tail, a 1:3 adaptive sink
+       and a 104u pass device. An HV PMOS pass device was compared and dropped (gate pole 16 to 22 MHz,
+       unstable at the cold corners); doc/design_notes.md has both levers' figures.
+     - Row light_load (offset bench, 30 samples at five corners, within 20 mV): @LIGHT@. `make
+       regulator-mismatch`: every sample at ss_hot and ff_hot holds the function row, worst 19.1 mV (commit 7e8a4aa, doc/regulator_mismatch.md).
+   * - D2
+     - ff_cold, loop bench on the extracted analog loop: Magic dropped the follower's isolated p-well
+       junction (pass gate to vin), and with it the margin fell from 53.7 to 51.8 degrees.
+     - serious
+     - `make extracted` adds the junction to the merged netlist from the deep n-well drawn in the .mag, at
+       its zero-bias value (80.7 fF for the redrawn well). The follower lost its guard ring, so its well is
+       smaller.
+     - tests/test_junction.py fails when the simulated netlist lacks the junction, and on a netlist with
+       the junction removed (tests/cases/junction). Row phase_margin at five corners on the netlist with the
+       junction: @PM@. At the cold crossings (`signoff sim benches/crossings.toml loop --corner
+       ss_high_cold,ff_wcs`, design time, commit 7e8a4aa): 46.4 and 49.1 degrees.
+   * - D3
+     - ss_hot, 1.14 V: the high comparator's preamplifier pair had V_DS 0.122 V against the 0.141 V it
+       needs, and a gain of 4.38 where its comment said 4.7.
+     - minor
+     - Load resistors of 32 um instead of 36 um (drawn as two 16 um halves): V_DS 0.161 V against 0.140 V
+       at 0.925 V and ss_hot, gain 4.57 to 6.65 over the five corners, as the comment now says.
+     - Rows edge_low, edge_high (30 samples), the nominal edge rows and decision_time at five corners:
+       @EDGES@. The comparator is drawn (signoff/comparator.toml), but its extracted netlist misses the
+       decision time, so the top level keeps its schematic (signoff/pending).
+   * - M3
+     - ff_hot, 0.1 mA, every unit off: a sink on vreg was one lever for D1. The pass device is in weak
+       inversion there, so a 100 uA sink moves vreg by only 2 to 3 mV, and the 7 mV needed would take 0.5
+       to 0.7 mA.
+     - serious
+     - The sink was not built. The steered pull-up of D1 acts on the pass gate instead.
+     - Row light_load, as for D1.

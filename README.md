@@ -2,7 +2,7 @@
 
 alnsmc is a hybrid low-dropout regulator for IHP SG13G2. It supplies one compute tile at 0.9 V from the 1.14 to 1.32 V rail into 1 nF, for loads from 0.1 to 10 mA, and is built to ride through a full-load step within a few clock cycles. A digital loop moves a thermometer array of sixteen PMOS power units whenever V_REG leaves the dead-zone V_REF ± 25 mV. Inside the dead-zone the register's clock is gated, the array is frozen, and an always-on, output-pole-dominant analog loop carries the rest of the load. The technique follows "A 130nm Hybrid Low Dropout Regulator based on Switched Mode Control for Digital Load Circuits" (Nasir, Sen and Raychowdhury), Sections III and IV.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the register is SystemVerilog, run inside ngspice through d_cosim with a Verilator build. The core, the power array and the analog loop, is drawn in Magic from the kit's device generators, is DRC and LVS clean, and every bench simulates it from its extracted netlist. The comparators stay schematic with estimated wire loads. The register runs as logic, with the output delay that the kit's stock OpenROAD flow gives it once routed, and a Python model of both loops, fitted at each corner by its own block simulations, carries the records too long for transistors.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the register is SystemVerilog, run inside ngspice through d_cosim with a Verilator build. All three analog cells, the power array, the analog loop and the comparator, are drawn in Magic from the kit's device generators and are DRC and LVS clean. The top-level benches simulate the power array and the analog loop from their extracted netlists. The drawn comparator trips where its schematic does but decides too slowly (0.544 ns against 0.4 ns at ss_hot), so the top level still simulates the comparators' schematic, with estimated wire loads. The register runs as logic, with the output delay that the kit's stock OpenROAD flow gives it once routed, and a Python model of both loops, fitted at each corner by its own block simulations, carries the records too long for transistors.
 
 ```
  vthl ─►┌────────────┐ up   ┌──────────────────┐ on[15:0] ┌──────────────────┐
@@ -69,12 +69,12 @@ The drawn core (doc/plots, made by `make layout-plot`):
 
 ### Runs outside CI
 
-Longer runs are make targets. Each writes its results, failures too, to the document named in the table. They ran on clean checkouts of commit 131f1aa, whose design is that of the CI run above (commit e757e93 added only a step limit to the edges bench).
+Longer runs are make targets. Each writes its results, failures too, to the document named in the table. Each row names the commit of its run, on a clean checkout. Runs at commit 131f1aa are of the analog loop before its steered pull-up (commit 7e8a4aa), and have not been rerun since.
 
 | Target | What it runs | Result | Record |
 |---|---|---|---|
 | `make step-mismatch` | the step with mismatch in every block, 30 samples at ss_hot and at ff_hot | all 60 samples within 100 ns, worst 75.9 ns at ss_hot and 12.9 ns at ff_hot, no run failed (commit 131f1aa, marked dirty only by the record that the target was writing) | doc/step_mismatch.md |
-| `make regulator-mismatch` | power-up and load phases (regulate) and the static climb, 5 samples at ss_hot and at ff_hot | static error within 25.5 mV and no array move in every sample; the error at 0.1 mA after power-up reached 25.3 mV at ff_hot sample 5 against 25 mV (commit 47becca) | doc/regulator_mismatch.md |
+| `make regulator-mismatch` | power-up and load phases (regulate) and the static climb, 5 samples at ss_hot and at ff_hot | every sample holds the function row, worst 19.1 mV at ss_hot after the load phases, and the static error stays within 26.5 mV (ff_hot) with no array move (commit 7e8a4aa) | doc/regulator_mismatch.md |
 | `make step-down` | the 10 to 0.1 mA step at five corners | vreg back in the dead-zone within 816 ns at every corner, at worst at ss_cold after 103.8 mV of overshoot; at ff_cold no unit is on at 10 mA and vreg never leaves (commit 131f1aa) | doc/step_down.md |
 | `make model-long` | the model over 10,000 cycles of a random tile load at five corners | worst droop 72.3 mV and worst overshoot 131 mV, at ss_hot; the slowest return 519 ns, after a step from 10 mA to idle; 354 array moves at ss_hot and none at ff_cold (commit 131f1aa) | doc/model.md |
 | `make model-deadzone` | the model with the dead-zone width from 10 to 50 mV, tt and ss_hot | at 10 mV the array limit-cycles at ss_hot (18.5 mV peak to peak at 5 mA); from 15 mV up it is frozen at every load, and the recovery at ss_hot falls from 131 ns at 10 mV to 51 to 65 ns from 30 mV up (commit 131f1aa) | doc/model.md |
@@ -116,19 +116,19 @@ The comparator's 3σ is up to 0.6 mV over its share at ff_hot, within the specif
 
 | Block | File | Function |
 |---|---|---|
-| comparator | circuits/comparator.spice | resistor-loaded preamplifier, StrongARM latch and an output latch one gate from the latch node |
+| comparator | circuits/comparator.spice, layout/comparator.tcl | resistor-loaded preamplifier, StrongARM latch and an output latch one gate from the latch node, drawn with a mirror-symmetric core (its decision time is open, see signoff/pending) |
 | power_array | circuits/power_array.spice, layout/power_array.tcl | sixteen 12 µm PMOS units, each with its inverter driver, drawn in one row with a dummy at each end |
 | bias | circuits/bias.spice | beta multiplier with an rppd resistor and a start-up branch |
-| ota | circuits/ota.spice | five-transistor OTA, matched 64u/0.5u NMOS pair, 80u/0.5u PMOS mirror |
-| buffer | circuits/buffer.spice | NMOS source follower in an isolated p-well, with a fixed and an adaptive sink |
-| pass_device | circuits/pass_device.spice | 120 µm analog pass PMOS |
+| ota | circuits/ota.spice | five-transistor OTA, matched 64u/0.5u NMOS pair, 128u/0.5u PMOS mirror, and a steered pull-up that lifts the pass gate at light load |
+| buffer | circuits/buffer.spice | 72u NMOS source follower in an isolated p-well, with a fixed and a 1:3 adaptive sink |
+| pass_device | circuits/pass_device.spice | 104 µm analog pass PMOS |
 | analog_loop | circuits/analog_loop.spice, layout/analog_loop.tcl | bias, OTA, buffer and pass device, drawn with the OTA pair and mirror interdigitated and the sense PMOS inside the pass device |
 | register | circuits/register.spice, rtl/shift_register.sv | d_cosim wrapper with 20 ps bridges around the register, whose output delay is the routed register's 0.917 ns |
 | flow | flow/ | the register through the kit's stock OpenROAD flow (flow/run.py), with its SDC and a clock tree built below the clock gate |
 | model | model/ | Python model of both loops, fitted at each corner by its own block simulations (doc/model.md) |
 | alnsmc | circuits/alnsmc.spice | top level, with an sg13g2_buf_4 from each comparator to the register |
 
-layout/README.md describes the two drawn cells, their ports and the isolated p-well. doc/design_review.rst lists the faults found in the plan and in the first cut and what covers each, and doc/design_notes.md the design failures met on the way.
+layout/README.md describes the three drawn cells, their ports and the isolated p-well. doc/design_review.rst lists the faults found in the plan and in the first cut and what covers each, and doc/design_notes.md the design failures met on the way.
 
 ## Running
 

@@ -88,6 +88,32 @@ The smaller follower and the weaker pull-up cost light-load error for almost no 
 
 **Kickback biases the mean edge.** The threshold node sits above its ideal value before the rising edge and below it afterwards, and the pair integrates early, so the mean edge error is +1.5 to +3 mV although the node reads about 0.8 mV low at the decision. The preamplifier now keeps the latch off the threshold nets (see the preamplifier note above).
 
+**Preamplifier pair in triode at ss_hot.** With 36 um load resistors the high comparator's pair kept only 0.122 V across drain and source at ss_hot and 1.14 V, against the 0.141 V it needs for saturation, and its gain fell to 4.38 (low comparator 4.85). A scratch operating-point deck of the preamplifier at both threshold levels (`signoff sim` with `--schematic` at ss_hot, sweeping the load length) gave, at 0.925 V: 36 um 0.122 V and gain 4.38, 32 um 0.161 V and 4.57, 30 um 0.182 V and 4.48, 28 um 0.202 V and 4.34. The loads are now 32 um, the longest that keeps the pair saturated, and the gain is 5.8 at tt and 4.57 to 6.65 over the five corners. The edges bench with 30 samples at the five corners stays within every row on the schematic: 3 sigma about the mean 7.29 mV (low) and 5.75 mV (high) at ff_hot, nominal error within 0.42 mV, and the slowest decision 0.484 ns at ss_hot sample 25 (`signoff sim signoff/alnsmc.toml edges --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30`, a design-time run on the schematic with its estimated wire loads).
+
+**Offset from the drawn core's wiring.** The first drawn comparator routed every net of the core through a channel of metal3 tracks. Its extracted netlist tripped 9.9 mV (tt), 13.9 mV (ss_hot) and 15.9 mV (ff_hot) late on the comparator alone, against 0.02 mV for the schematic (`signoff sim signoff/comparator.toml alone --at span=40m`, design time). To find the cause we took the merged extracted netlist into scratch copies, removed one group of wiring capacitors at a time and reran the alone bench at tt (span 40 mV, so 2 mV steps). With a falling ramp the trip was +8.1 mV, so the shift was an offset and not hysteresis. Without any wiring the trip was -0.07 mV, so the devices and the finger merge were not at fault.
+
+| Wiring kept | Trip at tt (mV) |
+|---|---|
+| all | +9.9 |
+| none | -0.07 |
+| only the capacitors on an and ap | -0.07 |
+| only those on clk | +5.9 |
+| only those on dp and dn | +11.9 |
+| only those on on and op | +19.9 |
+| all but those on on and op | -6.1 |
+
+The preamplifier outputs did not matter, although their wiring was unequal by up to 0.4 fF. The latch nodes did. The channel gave on 4.34 fF to clk and op 2.69 fF, dn 1.78 fF and dp 0.55 fF, and the two sides of the latch different couplings to the nodes that move during the decision. Only the preamplifier gain of 5.8 divides such an imbalance, and 1.6 fF of unequal clock coupling alone moved the trip by about 5 mV.
+
+Making every capacitor equal to its mirror image (the mean of the two) was not enough. That copy read +0.79 mV rising and -0.82 mV falling at tt (span 8 mV), and 4 mV of hysteresis at ss_hot. Two couplings make it. The 6.8 fF between on and op slows the regeneration, and the output latch kicks back into the latch node that drives it. When on and op fall together at the start of a decision, the low one of out and outb begins to rise and, through wiring that runs beside its own latch node, holds that node up, so the comparator favours its last decision. At ss_hot the hysteresis fell from 4.0 to 3.0 mV without the on/op to out/outb coupling, and to 0.2 mV when the on-op capacitor went as well.
+
+**Mirror-symmetric core.** The core is now drawn as one half, placed twice about a vertical axis, the second copy mirrored, so every net sees exactly the wiring of its twin (Drawn blocks, Comparator). On the extracted netlist on and op carry 5.9 fF of wiring each (25.5 and 29.9 fF before), dp and dn 2.9 fF, on-op 0.93 fF, and the clock couples 0.33 and 0.32 fF into on and op. The comparator alone trips +0.385 mV late at all five corners, with 0.2 mV of hysteresis (0.4 mV at ss_cold), and the edges bench on the extracted comparator gives 3 sigma about the mean of 7.44 mV (low) and 6.97 mV (high) at ff_hot and nominal errors within 0.39 mV (`signoff sim` of the alone bench at the five corners with a scratch configuration, and of the edges bench with `--samples 30 -j 3` with the comparator's layout and extracted keys in a scratch copy of signoff/alnsmc.toml, design-time runs on the merged extracted netlist). The StrongARM pair and the latch pairs are split by side rather than interdigitated, because interdigitation puts crossings on dp, dn, on and op, where a femtofarad of difference costs millivolts. Gradients do not reach our simulations, and the preamplifier divides what they would cause by about 5.
+
+**Decision time on the drawn comparator.** The drawn comparator misses the decision_time row. On the extracted netlist the edges bench gives 0.694 ns at ss_hot and 0.693 ns at ss_cold without mismatch (0.450 ns at tt, 0.29 to 0.33 ns at ff), and 0.723 ns at ss_hot sample 28 with 30 samples, 60 of 150 decisions over 0.5 ns (the runs above). The schematic gives 0.472 ns at ss_hot without mismatch, so it had 28 ps of margin, and its estimated wire loads sat only on clk, inp and inn. Without any wiring the drawn devices decide in 0.398 ns. With the wiring every stage is slower: on and op cross half the supply 140 ps after the clock (96 ps without wiring), onb 340 ps (180 ps), out 470 to 520 ps (245 ps) and the buffer output 665 to 680 ps (394 ps), in a scratch copy of the alone bench loaded by sg13g2_buf_4 and 31 fF at ss_hot. The output bars were first 0.7 um apart, with 8.05 fF between out and outb, which swing in opposite directions. Moving them 2.4 um apart took ss_hot from 0.731 to 0.694 ns.
+
+We tried resizing on scratch copies of the extracted netlist, each with a matching schematic (probe deck at ss_hot, buffered output, no mismatch): the output latch at twice its width gave 0.62 ns, the isolating inverters at twice 0.64 to 0.69 ns, the latch pairs at 1.5 times 0.63 to 0.65 ns, all three together 0.555 to 0.568 ns, and all three with half the out and outb wiring 0.518 ns. None reaches 0.5 ns, so the comparator needs its latch and output stage sized with the drawn wiring in the loop, and an output latch placed on the axis so that out and outb stay short, before signoff/alnsmc.toml can simulate its extracted netlist. Until then it keeps the comparator's schematic, and the three estimated wire loads that the schematic carried (5 fF on clk and 3 fF on each input) now sit beside each comparator at the top level and in the edges bench, so that the drawn cell matches its schematic in LVS. signoff/comparator.toml holds the drawn comparator alone to a trip row and to the budget's 0.4 ns for its own decision (0.544 ns at ss_hot on the extracted netlist, 0.346 ns on the schematic), and that row is on the pending list.
+
+**Drawn decision time, second attempt.** A copy of the drawn comparator with the latch NMOS at 3 um, the isolating inverters at twice their width and a stronger output latch (xsetb and xclrb 1 um, xset and xclr 1.2 um), redrawn in the same half cell, decided in 0.635 ns at ss_hot and 0.599 ns at ss_cold without mismatch, and within 0.589 to 0.656 ns over 30 samples at those two corners, every sample over 0.5 ns (edges bench on the copy's merged extracted netlist, design time). Its trip point moved to +0.785 mV at ff_hot, so it was not taken. At 1.14 V the two latch nodes hover together near 0.5 V for about 200 ps before they part, where both latch pairs are barely on, and the wiring of each latch node sets that pace. What is left is to take the output latch off its 27 um bars into the free space above the core, next to the axis, and to give the latch PMOS two fingers, which means redrawing the precharge bar above it.
+
 ## Digital loop
 
 **vlnggen output name.** ngspice's vlnggen names its library after the first `.v` source, so with `.sv` sources alone it wrote a file called `.so`, and ngspice exits 0 when the build fails. The Makefile renames the output and stops with the build log when it is missing.

@@ -1,6 +1,6 @@
 # Drawn blocks
 
-The power array and the analog loop are drawn by `layout/power_array.tcl` and `layout/analog_loop.tcl`, Magic scripts that place the kit's device generators and paint every wire at fixed coordinates. `make layout` (rules in `layout/layout.mk`) writes `build/layout/NAME.mag` and `build/layout/NAME.gds` for both, and `make layout-plot` renders `doc/plots/NAME_layout.png`. Each block is signed off alone by `signoff run signoff/NAME.toml`.
+The power array, the analog loop and the comparator are drawn by `layout/power_array.tcl`, `layout/analog_loop.tcl` and `layout/comparator.tcl`, Magic scripts that place the kit's device generators and paint every wire at fixed coordinates. `make layout` (rules in `layout/layout.mk`) writes `build/layout/NAME.mag` and `build/layout/NAME.gds` for each, and `make layout-plot` renders `doc/plots/NAME_layout.png`. Each block is signed off alone by `signoff run signoff/NAME.toml`.
 
 ## Power array
 
@@ -51,6 +51,38 @@ A few generator outputs needed help. Small devices (the 0.15 um wide PMOS) get m
 In the mirror and the pair every source and drain column has a single via1 at the end where it leaves the device, so the metal2 of neighbouring sources and drains does not run side by side over the fingers. The mirror track runs at y 21.2 um, 1.2 um below the amp track, which took 2.8 fF off amp against the tracks' first pitch of 0.8 um. Magic finds 51.1 fF of wiring on amp, mostly coupling inside the devices: to vin 14.9 fF, to the mirror 14.5 fF, to vss 8.1 fF and to the follower's source 7.0 fF. The gate net carries 40.1 fF of Magic's wiring and the 80.7 fF junction of the follower's p-well. On the loop bench the phase margin is 52.3 degrees at ff_cold, and at the cold crossings 46.4 degrees (ss_high_cold) and 49.1 degrees (ff_wcs).
 
 Magic extracts each finger as its own transistor, so its netlist holds 223 MOS against 23 in the schematic. The configurations simulate the netlist of `make extracted` instead, which merges each device's fingers into one instance with ng fingers and summed diffusion areas (layout/merge_fingers.py), and keeps every extracted capacitor. That is the form the kit's model expects: it scales a device's outer gate fringe by 1/ng, so sixty one-finger devices carry sixty times the fringe of one sixty-finger device. On the loop bench at ff_cold the per-finger netlist of the earlier loop gave 49.1 degrees and the merged one 53.7 (`signoff run signoff/analog_loop.toml`, with and without `-D merged=`), and the step at tt took 42 s of ngspice time with both blocks drawn, against 127 s per finger (`signoff sim signoff/alnsmc.toml step --corner tt` on each netlist).
+
+## Comparator
+
+The comparator is drawn by `layout/comparator.tcl`, 65.6 um by 30.1 um. It is DRC and LVS clean, and its extracted netlist meets the trip rows but not the decision time (design notes, Comparator), so signoff/alnsmc.toml still simulates the comparator's schematic. `make extracted` builds its merged netlist for signoff/comparator.toml. From left to right the cell holds the resistor array, the preamplifier pair and the core, which is mirror-symmetric about a vertical axis at x = 52.0 um.
+
+- Resistors. The load resistors are drawn as two 16 um halves each (0.5 um wide rppd, 'bar 0'), in one row at 0.98 um pitch in the order D A B B A D. The A halves meet at the bottom on metal2 and the B halves on metal1, and the dummies are shorted along their length on metal1 and tied to vin, so LVS drops them. The tail resistor is two 13.5 um halves beside them, vss at the bottom of the first and ptail at the bottom of the second. The schematic has the same halves. Every resistor pad gets a metal1 pad of our own, since the generator's pads without vias are under the minimum area.
+- Preamplifier pair. Twelve two-finger units of 5 um at 0.5 um, abutted on shared ptail columns in the order ABBA ABBA ABBA, with a two-finger dummy at each end whose every terminal is on vss. As in the analog loop's OTA pair, A units (xpa, gate inp) have their gate strip on top and B units (xpb, gate inn) at the bottom. The pair's drains and the loads meet on the an and ap tracks (metal3), which run on to the core at equal length.
+- Core. One half (the cell `comparator_half`) holds the input device (four 2 um fingers, tail dp tail dp tail), the latch NMOS (two 1 um fingers, dp on dp) and, above them, the latch PMOS (two 0.5 um fingers, vin on vin) and the two precharge switches, all next to the axis, and farther out the isolating inverter, the output latch and the keeper of that side. The script draws it about x = 0 and places it twice, the second copy mirrored, so the left half carries dp, on and onb and the right half dn, op and opb with exactly the same wiring.
+
+Only a few shapes are drawn on the axis in the top cell:
+
+| Item | Layer | Place |
+|---|---|---|
+| tail switch, two 1.5 um fingers with tail in the middle | device | x 51.34 to 52.66, bottom row |
+| tail strap joining it to both input devices | metal1 | y 4.0 to 4.26 |
+| clk from the tail gate to the precharge bar, then to the top edge | metal2, metal4 | x = 52.0 |
+| op bar, right drains to left latch gates | metal3 | y 6.9 to 7.1, x 50.6 to 53.97 |
+| on bar, left drains to right latch gates | metal3 | y 7.55 to 7.75, x 50.03 to 53.4 |
+| out and outb bars, fed from both halves at x = 52.0 +- 12.4 and +- 13.4 | metal3 | y 13.5 to 13.7 and 16.1 to 16.3 |
+
+The two latch bars are mirror images of each other apart from their height, and the out and outb bars are each as long on both sides of the axis, so each couples alike to on and op. The out and outb bars are 2.4 um apart, because the two swing in opposite directions and 8 fF between them, with the bars 0.7 um apart centre to centre, slowed every decision by 37 ps at ss_hot. Inside a half every NMOS terminal of the output stage rises on metal2 to its metal3 track and every PMOS terminal falls on metal4, as in the first draft of the cell, while dp, on and the latch gates are joined by short metal1 and metal2 wires beside the devices. The input gates rise on metal4 at x = 52.0 +- 4.4 to the an and ap tracks.
+
+| Port | Layer | Place |
+|---|---|---|
+| vin | metal3 | top bus, y 27.1 to 30.1 um |
+| vss | metal3 | bottom bus, y 0 to 2.4 um |
+| inp | metal3 | track at y 11.6 um, left edge |
+| inn | metal3 | track at y 12.4 um, left edge |
+| clk | metal4 | x 51.9 to 52.1 um, top edge |
+| out | metal3 | bar at y 13.5 to 13.7 um, right edge |
+
+As in the analog loop, Magic writes no EXTBlock for rppd, so the script writes the resistors to GDS, adds EXTBlock over their salicide block with KLayout and reads them back read-only as the cell `comparator_rppd`, which is placed after the flatten and must sit beside `comparator.mag`. The load halves take their lengths from load_a and load_b, which the planted fault preamplifier_load changes together with the schematic.
 
 ## Isolated p-well
 
