@@ -62,7 +62,8 @@ def fit_point(slope, array_conductance, dc_gain_db, phase_margin, capacitance, e
 
 
 class AnalogLoop:
-    def __init__(self, grid, current, light, full, capacitance, esr, array_conductance):
+    def __init__(self, grid, current, light, full, capacitance, esr, array_conductance, rise_rate=math.inf):
+        self.rise_rate = rise_rate
         self.grid = np.asarray(grid, float)
         self.line = np.asarray(current, float)
         self.slope_table = -np.gradient(self.line, self.grid)
@@ -82,8 +83,14 @@ class AnalogLoop:
     def from_params(cls, data, array):
         points = [{key: number(data, "loop", name, key) for key in ("load", "vreg", "dc_db", "fu_hz", "pm_deg")}
                   for name in ("light", "full")]
+        # the slew deck's time from the step to 90 % of its swing, taken as a ramp
+        rise = number(data, "slew", "rise_ns") * 1e-9
+        swing = number(data, "slew", "swing_ma") * 1e-3
+        if rise <= 0 or swing <= 0:
+            raise ParameterError(f"slew: rise {rise:.3g} s and swing {swing:.3g} A must both be positive")
         return cls(numbers(data, "loadline", "vreg"), numbers(data, "loadline", "current"), *points,
-                   number(data, "load", "capacitance"), number(data, "load", "esr"), array.off_conductance)
+                   number(data, "load", "capacitance"), number(data, "load", "esr"), array.off_conductance,
+                   rise_rate=0.9 * swing / rise)
 
     def static(self, vreg):
         """Current supplied with vreg held, the load line."""
@@ -97,6 +104,10 @@ class AnalogLoop:
         """i = I(u) + g (u - vreg): the load line acts through the pole, the output conductance at once."""
         conductance = self._between(self.static(sensed), "conductance")
         return np.clip(self.static(sensed) + conductance * (sensed - vreg), 0.0, self.top)
+
+    def limit(self, previous, target, step):
+        """The current rises no faster than the pass gate can fall; it drops at once."""
+        return np.minimum(target, previous + self.rise_rate * step)
 
     def follow(self, vreg, sensed, step):
         """u after one time step: vreg through the fitted pole."""

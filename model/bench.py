@@ -95,6 +95,10 @@ def extract(folder, header, netlist, supply):
         loop[point] = dict(zip(("load", "vreg", "dc_db", "fu_hz", "pm_deg"), map(float, match.groups())))
     parameters["loop"] = loop
 
+    # analog loop slew, transient from the light-load point
+    output = simulate(folder, "slew", decks.slew_deck(header, netlist, loop["light"]["vreg"]))
+    parameters["slew"] = echoed(output, "slew", "rise_ns", "swing_ma")
+
     # comparators: trip points and kickback on a slow ramp, noise in the tracking state
     output = simulate(folder, "comparator", decks.comparator_deck(header, netlist))
     block = echoed(output, "comparator", "low_offset_mv", "high_offset_mv", "low_kick_mv", "high_kick_mv")

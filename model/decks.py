@@ -58,6 +58,38 @@ rusage time
 """
 
 
+def slew_deck(header, netlist, light_vreg):
+    # vreg forced from its light-load level down to vthl: how fast the pass gate lets the current rise.
+    return top("model slew: analog loop current after vreg falls from light load to vthl", header, netlist) + f"""
+vsupply vin 0 {{vdd}}
+vreference reference 0 {{vref}}
+rreference reference vref 2k
+creference vref 0 1p
+xloop vin 0 vreg vreg vref analog_loop
+vforce vreg 0 pwl(0 {light_vreg} 1n {light_vreg} 1.2n {{vref-dz}})
+.control
+set num_threads=1
+tran 20p 60n 0 20p
+let supplied = i(vforce)
+meas tran start find supplied at=0.9n
+meas tran final find supplied at=60n
+let high = start + 0.9*(final - start)
+let t90 = -1
+meas tran t90 when supplied=$&high cross=1
+if t90 < 1.1n
+  echo "error: the analog current never reaches 90 percent of its swing"
+  quit 1
+end
+let rise_ns = (t90 - 1.1n)*1e9
+let swing_ma = (final - start)*1e3
+echo "rise_ns = $&rise_ns"
+echo "swing_ma = $&swing_ma"
+rusage time
+.endc
+.end
+"""
+
+
 def loop_deck(header, netlist):
     # Broken at the sense input as the loop bench breaks it, array frozen at zero units.
     return top("model loop: analog loop gain at a light and the full analog load", header, netlist) + f"""

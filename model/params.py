@@ -61,7 +61,7 @@ def _check_nested(value, depth, name):
 SCALARS = [
     ("vdd",), ("vref",), ("dz",), ("fclk",),
     ("load", "capacitance"), ("load", "esr"),
-    ("loop", "full_ma"),
+    ("loop", "full_ma"), ("slew", "rise_ns"), ("slew", "swing_ma"),
     ("comparator", "low_offset_mv"), ("comparator", "high_offset_mv"),
     ("comparator", "low_kick_mv"), ("comparator", "high_kick_mv"),
     ("comparator", "noise_uv"),

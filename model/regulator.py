@@ -77,6 +77,7 @@ class Regulator:
         register.count[:] = count
         count = register.count.copy()
         resting = self.analog.current(vreg - self.loop_offset, sensed - self.loop_offset)
+        analog = resting.copy()
         up = np.zeros(lanes, bool)
         down = np.zeros(lanes, bool)
         pending = count.copy()
@@ -116,7 +117,10 @@ class Regulator:
 
             # currents and the output node
             offset = self.loop_offset
-            analog = resting if self.frozen_analog else self.analog.current(vreg - offset, sensed - offset)
+            if self.frozen_analog:
+                analog = resting
+            else:
+                analog = self.analog.limit(analog, self.analog.current(vreg - offset, sensed - offset), dt)
             supplied = self.array.current(count, vreg) + analog
             net = supplied - load(time)
             sensed = self.analog.follow(vreg - offset, sensed - offset, dt) + offset

@@ -126,7 +126,8 @@ def assert_rejected(tmp_path, change):
         load(path)
 
 
-@pytest.mark.parametrize("keys", [("comparator", "noise_uv"), ("loop", "full", "fu_hz"), ("delay", "register_ps"), ("vdd",)])
+@pytest.mark.parametrize("keys", [("comparator", "noise_uv"), ("loop", "full", "fu_hz"), ("delay", "register_ps"), ("vdd",),
+                                  ("slew", "rise_ns")])
 def test_missing_key(tmp_path, keys):
     def remove(data):
         parent = data
@@ -232,3 +233,20 @@ def test_output_buffer_follows_the_top_level(tmp_path):
     path.write_text("xinvlow up low vin vss sg13g2_inv_1\n")
     with pytest.raises(ValueError):
         decks.output_buffer(path)
+
+
+def test_rise_rate_from_the_slew_deck(data):
+    # 6.4 mA reaching 90 % in 4 ns: 1.44 mA per ns, so 1.44 uA in 1 ps and never past the target
+    loop = Regulator(data, lanes=1).analog
+    assert loop.rise_rate == pytest.approx(1.44e6, rel=1e-6)
+    previous = np.array([1e-3])
+    assert loop.limit(previous, np.array([2e-3]), 1e-12)[0] == pytest.approx(1e-3 + 1.44e-6)
+    assert loop.limit(previous, np.array([1.0005e-3]), 1e-12)[0] == pytest.approx(1.0005e-3)
+    assert loop.limit(previous, np.array([0.2e-3]), 1e-12)[0] == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("rise", [0.0, -4.0])
+def test_slew_must_rise(data, rise):
+    data["slew"]["rise_ns"] = rise
+    with pytest.raises(ParameterError):
+        Regulator(data, lanes=1)

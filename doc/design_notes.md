@@ -155,6 +155,8 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **The comparator deck's buffer.** The model's comparator deck first used sg13g2_buf_1 after the top level had moved to sg13g2_buf_4. It now reads the buffer cell from circuits/alnsmc.spice.
 
+**The model without the pass gate's slew.** Once the extracted analog loop carried the follower's p-well junction and the steered pull-up, the model's recovery fell away from the transistors' at three corners (17.8 % at ss_cold, 20.3 % at ff_cold and 61.7 % at ff_hot in the CI run of commit a901db9), and it drooped 7 to 24 mV less than they did. The linear loop let the analog current follow its load line through one pole, while the transistors' pass gate must first slew down from its light-load level on the sink's 10 uA into about 400 fF. At ff_hot that delay left vreg 4 mV above vthh after the array's overshoot, so a unit came off and the recovery doubled. The model bench now runs a transient of the analog loop alone (vreg forced from its light-load level to vthl) and limits the rise of the analog current to the ramp that reaches 90 % of that swing in the same time. A ramp fitted from 10 to 90 % of the swing left ff_cold at 18.1 % and ff_hot at 60.1 %, because it skips the slow start. With the ramp from the step, the model bench gives 0.4 to 10.0 % at the five corners (`signoff sim signoff/alnsmc.toml model` at the five corners, design time).
+
 ## Benches
 
 **Static fall in steps.** A first descending staircase in 1 mA steps held for 150 ns counted two moves inside its measurement windows at tt. Neither was a limit cycle. The array only sources current, so after a step down vreg rises at the excess current over 1 nF and can take longer than the settling time to reach vthh, and the expected hand-off then lands inside the window. The fall is now a 1.5 us ramp, and the bench counts the moves beyond the net change (static.descent_extra), which a unit that leaves and comes back would raise.

@@ -12,7 +12,7 @@ The model's state is the capacitor voltage, the analog loop's sensed voltage u, 
 
 **Register.** At the falling edge the count rises by one when up alone is set and falls by one when down alone is set. With neither set the clock is gated, and with both set the count is held. The array takes up a new count after the clock's 25 ps to half supply, the register's delay and the unit's driver delay. The register's delay is its input bridge, its d_cosim delay and half its output edge, read from circuits/register.spice (0.947 ns in the runs below, with the routed register's 0.917 ns). The driver delay is measured from on<0> to half the unit's current change (23 to 68 ps). A change may land after the next rising edge, as it now does, but must land before the next falling edge.
 
-**Analog loop.** The loop supplies i = I_LL(u) + g (u - vreg), held between zero and the largest current of its load line, where u follows vreg through one pole, du/dt = 2π f_p (vreg - u). The load line I_LL is the current that the loop supplies with vreg forced, its sense input on vreg. Its slope S is the loop's whole DC transconductance, of which g acts at once (the pass device's output conductance) and S - g through the pole. At a light load (0.1 mA) and at the full analog load (vreg at vthl), g is set so that the model's DC loop gain (S - g)/(g + g_array) equals the AC run's, and f_p so that its phase margin equals the AC run's at the model's own unity-gain frequency. Between the two points g and f_p follow the supplied current linearly. An earlier form, i = I_LL(vreg) + G (vreg - u), matched the unity-gain frequency and margin but not the DC gain, and drooped up to 11 mV less than the transistors, because the load line acted without delay (design notes, loop model).
+**Analog loop.** The loop supplies i = I_LL(u) + g (u - vreg), held between zero and the largest current of its load line, where u follows vreg through one pole, du/dt = 2π f_p (vreg - u). The load line I_LL is the current that the loop supplies with vreg forced, its sense input on vreg. Its slope S is the loop's whole DC transconductance, of which g acts at once (the pass device's output conductance) and S - g through the pole. At a light load (0.1 mA) and at the full analog load (vreg at vthl), g is set so that the model's DC loop gain (S - g)/(g + g_array) equals the AC run's, and f_p so that its phase margin equals the AC run's at the model's own unity-gain frequency. Between the two points g and f_p follow the supplied current linearly. The supplied current rises no faster than a ramp fitted to a transient of the analog loop alone, vreg forced from its light-load level down to vthl, which reaches 90 % of its swing ΔI after a time t_90: di/dt ≤ 0.9 ΔI / t_90. That is the pass gate slewing on the buffer's sink current, and it falls at once. An earlier form, i = I_LL(vreg) + G (vreg - u), matched the unity-gain frequency and margin but not the DC gain, and drooped up to 11 mV less than the transistors, because the load line acted without delay (design notes, loop model).
 
 **Output.** The capacitor voltage v_C obeys C dv_C/dt = i_array + i_analog - i_load, and vreg = v_C + R (i_array + i_analog - i_load), with C = 1 nF and R = 50 mΩ as in the step fixture. The currents are taken at the previous sample's vreg (forward Euler, 25 ps for the step, 50 ps for the long runs), and u uses the exact exponential of its pole.
 
@@ -150,7 +150,7 @@ Every sample recovers within 100 ns (90 ns at worst, at ss_hot) and holds the st
 
 - The comparator decides with no delay and no metastability, and its decision is always ready for the falling edge. The edges bench holds the decision time to 0.5 ns.
 - The noise is the preamplifier's alone, estimated in the tracking state (see Parameters).
-- The analog loop has one pole and no slew limit. Its large-signal behaviour comes from the load line behind that pole, which matched the transistors' droop within 1.5 to 6.1 mV.
+- The analog loop has one pole and one rise limit. The rise limit is a straight ramp, where the pass gate's slew is slow at first and faster once the pass device conducts. The figures of this page's tables were made before the rise limit and before the analog loop's steered pull-up, and have not been renewed.
 - vin is held at the corner's supply. The unit tables cover ±60 mV around it, but the analog loop's load line and AC figures are taken at the corner's supply only, so the model does not give supply rejection.
 - There is no clock feedthrough, so a frozen array leaves vreg perfectly still.
 - The comparator offsets are taken at the ±25 mV thresholds and kept when the dead-zone sweep moves them.
