@@ -237,7 +237,7 @@ and the coarse-fine mode, and are not built yet.
        needs little V_GS there. With it a 72u follower, a 128u mirror, a 16-unit tail, a 1:3 adaptive sink
        and a 104u pass device. An HV PMOS pass device was compared and dropped (gate pole 16 to 22 MHz,
        unstable at the cold corners); doc/design_notes.md has both levers' figures.
-     - Row light_load (offset bench, 30 samples at five corners, within 20 mV): @LIGHT@. `make
+     - Row light_load (offset bench, 30 samples at five corners, within 20 mV): 16.4 mV at worst, at ff_hot (CI run of commit 03b92a9). `make
        regulator-mismatch`: every sample at ss_hot and ff_hot holds the function row, worst 19.1 mV (commit 7e8a4aa, doc/regulator_mismatch.md).
    * - D2
      - ff_cold, loop bench on the extracted analog loop: Magic dropped the follower's isolated p-well
@@ -248,7 +248,7 @@ and the coarse-fine mode, and are not built yet.
        smaller.
      - tests/test_junction.py fails when the simulated netlist lacks the junction, and on a netlist with
        the junction removed (tests/cases/junction). Row phase_margin at five corners on the netlist with the
-       junction: @PM@. At the cold crossings (`signoff sim benches/crossings.toml loop --corner
+       junction: 52.3 degrees at worst, at ff_cold (CI run of commit 03b92a9). At the cold crossings (`signoff sim benches/crossings.toml loop --corner
        ss_high_cold,ff_wcs`, design time, commit 7e8a4aa): 46.4 and 49.1 degrees.
    * - D3
      - ss_hot, 1.14 V: the high comparator's preamplifier pair had V_DS 0.122 V against the 0.141 V it
@@ -257,7 +257,7 @@ and the coarse-fine mode, and are not built yet.
      - Load resistors of 32 um instead of 36 um (drawn as two 16 um halves): V_DS 0.161 V against 0.140 V
        at 0.925 V and ss_hot, gain 4.57 to 6.65 over the five corners, as the comment now says.
      - Rows edge_low, edge_high (30 samples), the nominal edge rows and decision_time at five corners:
-       @EDGES@. The comparator is drawn (signoff/comparator.toml), but its extracted netlist misses the
+       mean and 3 sigma within 7.3 mV, nominal errors within 0.42 mV and decisions within 0.485 ns (ss_hot sample 4) on the comparator's schematic (CI run of commit 03b92a9). The comparator is drawn (signoff/comparator.toml), but its extracted netlist misses the
        decision time, so the top level keeps its schematic (signoff/pending).
    * - M3
      - ff_hot, 0.1 mA, every unit off: a sink on vreg was one lever for D1. The pass device is in weak

@@ -20,27 +20,27 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-doc/datasheet.md is the datasheet. It holds every row with its limit, worst figure, corner and netlist, the interface rules, the known limits and the main curves. The figures below are the specification's own rows from the same run, the CI run of commit e757e93 on 2026-12-22 (`.ci/run` on a fresh clone, the run under Run times). Each worst figure is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. The power array and the analog loop are drawn and every bench simulates their extracted netlists, while the comparators stay schematic with estimated wire loads, so every top-level figure comes from the extracted core with schematic comparators.
+doc/datasheet.md is the datasheet. It holds every row with its limit, worst figure, corner and netlist, the interface rules, the known limits and the main curves. The figures below are the specification's own rows from the same run, the CI run of commit 03b92a9 on 2026-12-22 (`.ci/run` on a fresh clone, the run under Run times). Each worst figure is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. The power array and the analog loop are drawn and the top-level benches simulate their extracted netlists, while the comparators, drawn but not yet fast enough, stay schematic with estimated wire loads, so every top-level figure comes from the extracted core with schematic comparators.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| Return into the dead-zone after the 0.1 to 10 mA step | 100 ns | 59.7 ns | ss_hot | transistors |
+| Return into the dead-zone after the 0.1 to 10 mA step | 100 ns | 59.2 ns | ss_hot | transistors |
 | Array frozen after the step | 200 ns | 61.0 ns | ss_hot | transistors |
-| Droop for the step | 200 mV | 72.9 mV | ss_hot | transistors |
-| Static \|V_REG − 0.9 V\|, 0.1 to 10 mA, array frozen | 30 mV | 23.5 mV, 0 moves | ff_hot | transistors |
-| Ripple at 5 mA, peak to peak, 200 cycles | 10 mV | 0.036 mV, 0 moves | ff_cold | transistors |
-| Analog loop phase margin, 0.04 mA to full analog current | 45° | 53.7° | ff_cold | extracted analog loop |
-| Controller current | 400 µA | 299.7 µA | tt | transistors |
-| Dead-zone edge error, mean and 3σ of 30 samples | 15 mV | 7.1 mV | ff_hot | comparator schematic |
+| Droop for the step | 200 mV | 79.6 mV | ss_hot | transistors |
+| Static \|V_REG − 0.9 V\|, 0.1 to 10 mA, array frozen | 30 mV | 22.9 mV, 0 moves | ff_hot | transistors |
+| Ripple at 5 mA, peak to peak, 200 cycles | 10 mV | 0.039 mV, 0 moves | ff_cold | transistors |
+| Analog loop phase margin, 0.04 mA to full analog current | 45° | 52.3° | ff_cold | extracted analog loop |
+| Controller current | 400 µA | 343.9 µA | tt | transistors |
+| Dead-zone edge error, mean and 3σ of 30 samples | 15 mV | 7.3 mV | ff_hot | comparator schematic |
 | Weakest unit at 0.9 V | 0.75 mA | 0.8645 mA | ss_hot | extracted power array |
-| Pass device full current over one unit's | 2 | 4.07 | ff_hot | extracted core |
-| Model recovery time against transistors | 15 % | 8.8 % | ss_hot | model and transistors |
+| Pass device full current over one unit's | 2 | 3.68 | ff_hot | extracted core |
+| Model recovery time against transistors | 15 % | 10.0 % | ss_cold | model and transistors |
 | Register setup and hold slack, slow and fast, 5% derate | 0 ns | 0.000 ns and 0.205 ns | flow | routed register |
 | Routing and DRC violations of the register | 0 | 0 | flow | routed register |
-| Supply rejection at 1 MHz (stretch) | 15 dB | 6.5 dB, missed | ss_hot | transistors |
-| Model worst droop, 1,000 random steps (stretch) | 180 mV | 69.7 mV | ss_hot | model |
+| Supply rejection at 1 MHz (stretch) | 15 dB | 10.2 dB, missed | ss_hot | transistors |
+| Model worst droop, 1,000 random steps (stretch) | 180 mV | 78.3 mV | ss_hot | model |
 
-The run ends SIGNOFF OPEN for signoff/alnsmc.toml. Two rows of our own are missed and stand in `signoff/pending` with their best figures and reasons: light_load (vreg at 0.1 mA with every unit off, 27.8 mV at ff_hot with mismatch against 20 mV) and unit_latency (the falling clock edge to a unit's gate, 0.995 ns against 0.3 ns once the routed register's delay is in). Every planted fault was caught (4 of 4). signoff/power_array.toml and signoff/analog_loop.toml, with DRC, LVS and extraction of the two drawn cells, both end SIGNOFF PASS. Only a run whose last line reads SIGNOFF PASS is signed off.
+The run ends SIGNOFF OPEN for signoff/alnsmc.toml. One row of our own is missed and stands in `signoff/pending` with its best figure and reason: unit_latency (the falling clock edge to a unit's gate, 0.996 ns against 0.3 ns once the routed register's delay is in). light_load, vreg at 0.1 mA with every unit off, is now met (16.4 mV at ff_hot, mean and 3σ of 30 samples, against 20 mV). Every planted fault was caught (4 of 4). signoff/power_array.toml and signoff/analog_loop.toml, with DRC, LVS and extraction of their drawn cells, end SIGNOFF PASS. signoff/comparator.toml ends SIGNOFF OPEN: the drawn comparator is DRC and LVS clean and trips within 0.39 mV, but decides in 0.544 ns against 0.4 ns at ss_hot (row decision_alone, pending). Only a run whose last line reads SIGNOFF PASS is signed off.
 
 The register's setup slack is met with little room. Its falling clock edge reaches on[15:0] 0.917 ns after the clk port at the slow library (1.08 V, 125 C) with the 5% derate, against the 0.92 ns that the half period leaves after the unit's driver, and the flip-flops' data arrive 0.027 ns early (report_checks on the routed design of `make flow`, which the CI run's flow bench repeats). The enable latch borrows time, which OpenSTA reports as a slack of exactly 0. doc/design_notes.md lists the clock trees that were tried. The transistor benches carry the routed 0.917 ns in the register's d_cosim model.
 
@@ -56,16 +56,18 @@ The same rows on the schematics (`signoff sim signoff/alnsmc.toml step static lo
 | Droop | 71.60 mV | 68.97 mV | ss_hot |
 | Static error | 23.46 mV | 23.46 mV | ff_hot |
 | Phase margin | 52.03 deg | 53.66 deg | ff_cold |
-| Controller current | 299.7 uA | 307.8 uA | tt |
+| Controller current | 400 µA | 343.9 µA | tt | transistors |
 | Weakest unit current | 0.8645 mA | 0.8645 mA | ss_hot |
 
 The extracted loop carries 40.6 fF of wiring on the OTA output against a 5 fF estimate, yet its margin is higher, because the kit's model gives a schematic device (pre_layout 1) more gate overlap capacitance than an extracted one (pre_layout 0), whose wiring the extraction carries instead. With one device per finger, as Magic writes them, the margin at ff_cold was 49.1 degrees. layout/README.md says why the configurations merge the fingers.
 
-The drawn core (doc/plots, made by `make layout-plot`):
+The drawn cells (doc/plots, made by `make layout-plot`):
 
 ![Power array](doc/plots/power_array_layout.png)
 
 ![Analog loop](doc/plots/analog_loop_layout.png)
+
+![Comparator](doc/plots/comparator_layout.png)
 
 ### Runs outside CI
 
@@ -105,12 +107,12 @@ The 50 mV window is shared by the comparator edge error, the analog loop's offse
 
 | Share | Budget | Measured | Bench |
 |---|---|---|---|
-| Comparator edge error, each edge | mean 1 mV, 3σ 6 mV | mean within 0.42 mV without mismatch; 3σ about the mean 4.4 to 5.9 mV, and 6.6 mV (low) and 6.3 mV (high) at ff_hot | edges, 30 samples at each corner |
-| Analog loop offset | 3σ 4 mV | mean and 3σ within 3.7 mV | offset, 30 samples at each corner |
+| Comparator edge error, each edge | mean 1 mV, 3σ 6 mV | mean within 0.42 mV without mismatch; mean and 3σ within 7.3 mV (low edge, ff_hot) | edges, 30 samples at each corner |
+| Analog loop offset | 3σ 4 mV | mean and 3σ within 2.6 mV | offset, 30 samples at each corner |
 | Ripple, peak to peak | 4 mV | at most 0.04 mV at 5 mA | ripple |
-| Analog loop swing over two unit steps | 24 mV | about 12 mV from 1.0 to 3.8 mA at tt (two 1.41 mA units) | loop, its operating points |
+| Analog loop swing over two unit steps | 24 mV | about 12 mV from 1.0 to 3.8 mA at tt (two 1.41 mA units), in the CI run of e757e93, before the steered pull-up | loop, its operating points |
 
-The comparator's 3σ is up to 0.6 mV over its share at ff_hot, within the specification's 15 mV. The analog loop's load line is the part that does not fit: at 0.1 mA, with every unit off, vreg sits 16.5 to 23.4 mV above V_REF without mismatch, so with its offset a sample can sit above vthh with no unit left to remove (row light_load, in `signoff/pending`). The static error stays within the specification's 30 mV at every corner.
+The comparator's mean and 3σ reach 7.3 mV at ff_hot, over its share and within the specification's 15 mV. At 0.1 mA, with every unit off, the steered pull-up holds vreg within 16.4 mV of V_REF at mean and 3σ of the OTA's offset (row light_load). The static error stays within the specification's 30 mV at every corner.
 
 ## Blocks
 
@@ -154,21 +156,21 @@ The runs outside CI are the targets under Runs outside CI. The datasheet's table
 
 ## Run times
 
-The whole CI run (`.ci/run` on a fresh clone of commit e757e93 with an empty HOME: install, build, layout, extraction, tests and the sign-off runs of the three configurations) took 1031 s of wall time on 8 cores, which other runs shared, and ended SIGNOFF OPEN for alnsmc, with every failure on the pending list, and SIGNOFF PASS for power_array and analog_loop. The alnsmc run took 96.0 CPU minutes in its benches (ngspice's analysis time, the model bench's own CPU time and the flow's), and its planted faults 6.6 CPU minutes more. Each bench, summed over its runs:
+The whole CI run (`.ci/run` on a fresh clone of commit 03b92a9 with an empty HOME: install, build, layout, extraction, tests and the sign-off runs of the four configurations) took 962 s of wall time on 8 cores, which other runs shared, and ended SIGNOFF OPEN for alnsmc and comparator, with every failure on the pending list, and SIGNOFF PASS for power_array and analog_loop. The alnsmc run took 85.8 CPU minutes in its benches (ngspice's analysis time, the model bench's own CPU time and the flow's), and its planted faults 6.5 CPU minutes more. Each bench, summed over its runs:
 
 | Bench | Runs | CPU time, all runs | Slowest run |
 |---|---|---|---|
-| static | 5 corners | 1713 s | 366 s |
-| edges | 30 samples and the nominal run at 5 corners | 1190 s | 11 s |
-| regulate | 5 corners | 784 s | 169 s |
-| step | 5 corners and 5 mismatch samples at ss_hot | 515 s | 74 s |
-| ripple | 5 corners | 471 s | 100 s |
-| model | 5 corners (block simulations, the transistor step and the model) | 324 s | 66 s |
-| offset | 30 samples at 5 corners | 282 s | 4 s |
-| reset | 5 corners | 225 s | 53 s |
-| iq | tt | 100 s | 100 s |
-| flow | once | 63 s | 63 s |
-| polarity | 5 corners | 47 s | 11 s |
-| loop, units, startup, startup_fast, startup_slow, psr, adaptive | 5 corners | 45 s | 4 s |
+| static | 5 corners | 1461 s | 307 s |
+| edges | 30 samples and the nominal run at 5 corners | 1133 s | 11 s |
+| regulate | 5 corners | 703 s | 147 s |
+| step | 5 corners and 5 mismatch samples at ss_hot | 491 s | 57 s |
+| ripple | 5 corners | 386 s | 85 s |
+| model | 5 corners (block simulations, the transistor step and the model) | 302 s | 62 s |
+| offset | 30 samples at 5 corners | 253 s | 3 s |
+| reset | 5 corners | 181 s | 38 s |
+| iq | tt | 83 s | 83 s |
+| flow | once | 59 s | 59 s |
+| polarity | 5 corners | 46 s | 10 s |
+| loop, units, startup, startup_fast, startup_slow, psr, adaptive | 5 corners | 53 s | 4 s |
 
-The planted faults rerun their rows: unit_half_width_model reruns the model bench at 5 corners (351 s), preamplifier_load the edges bench's nominal run at 5 corners (45 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml and signoff/analog_loop.toml take under a minute each. The CPU times were taken with every core busy, and runs go faster on a quieter machine.
+The planted faults rerun their rows: unit_half_width_model reruns the model bench at 5 corners (350 s), preamplifier_load the edges bench's nominal run at 5 corners (35 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml, signoff/analog_loop.toml and signoff/comparator.toml take under a minute each. The CPU times were taken with every core busy, and runs go faster on a quieter machine.
