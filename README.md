@@ -48,18 +48,18 @@ The register's setup slack is met with little room. Its falling clock edge reach
 
 ### Schematic against extracted
 
-The same rows on the schematics (`signoff sim signoff/alnsmc.toml step static loop iq units --schematic --samples 0` at commit 9d77f75, with the analog loop's estimated wire loads and the register at 20 ps) and on the extracted core at the same commit (CI run of e4369f3). Both columns keep the comparators' schematic.
+The same rows on the schematics (`signoff sim signoff/alnsmc.toml step static loop iq units --schematic --samples 0` at commit 03b92a9, design time) and on the extracted core in the CI run of 03b92a9. Both columns keep the comparators' schematic, and both carry the register's routed 0.917 ns. The drawn blocks' schematics no longer hold estimated wire loads.
 
 | Figure | Schematic | Extracted core | Corner |
 |---|---|---|---|
-| Recovery after the 10 mA step | 64.53 ns | 64.41 ns | ss_hot |
-| Droop | 71.60 mV | 68.97 mV | ss_hot |
-| Static error | 23.46 mV | 23.46 mV | ff_hot |
-| Phase margin | 52.03 deg | 53.66 deg | ff_cold |
-| Controller current | 400 µA | 343.9 µA | tt | transistors |
+| Recovery after the 10 mA step | 59.42 ns | 59.20 ns | ss_hot |
+| Droop | 75.96 mV | 79.62 mV | ss_hot |
+| Static error | 22.91 mV | 22.91 mV | ff_hot |
+| Phase margin | 53.60 deg | 52.32 deg | ff_cold |
+| Controller current | 343.9 µA | 343.9 µA | tt |
 | Weakest unit current | 0.8645 mA | 0.8645 mA | ss_hot |
 
-The extracted loop carries 40.6 fF of wiring on the OTA output against a 5 fF estimate, yet its margin is higher, because the kit's model gives a schematic device (pre_layout 1) more gate overlap capacitance than an extracted one (pre_layout 0), whose wiring the extraction carries instead. With one device per finger, as Magic writes them, the margin at ff_cold was 49.1 degrees. layout/README.md says why the configurations merge the fingers.
+Only capacitance is extracted, so the DC figures agree. The extracted loop carries 51.1 fF of wiring on the OTA output and the follower's 80.7 fF p-well junction on the pass gate, which the schematic lacks, so its margin is 1.3 degrees lower and its droop 3.7 mV higher. With one device per finger, as Magic writes them, the earlier loop's margin at ff_cold was 49.1 degrees. layout/README.md says why the configurations merge the fingers.
 
 The drawn cells (doc/plots, made by `make layout-plot`):
 
