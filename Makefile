@@ -36,7 +36,7 @@ regulate: rtl layout extracted
 	signoff sim signoff/alnsmc.toml regulate --corner tt
 
 # Every test: measurement scripts, register bench, then the whole sign-off run of each configuration
-CONFIGS := signoff/alnsmc.toml signoff/power_array.toml signoff/analog_loop.toml signoff/comparator.toml
+CONFIGS := signoff/alnsmc.toml signoff/power_array.toml signoff/analog_loop.toml signoff/comparator.toml signoff/crossings.toml
 
 test: rtl layout extracted
 	python3 -m pytest -q tests

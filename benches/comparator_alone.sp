@@ -3,6 +3,7 @@ alnsmc comparator_alone: trip point and decision time of one comparator at the l
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
 .include ../circuits/comparator.spice
 
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
@@ -12,8 +13,12 @@ alnsmc comparator_alone: trip point and decision time of one comparator at the l
 .param span=8m tstart=6n tramp=80n tstop={tstart+tramp}
 .param from={vref-dz-span} to={vref-dz+span}
 .param overdrive=0
+* overdrive of the decision-time run
+.param decide=1.2m
 
+* comparator apart from its buffer
 vcomp vcomp 0 {vdd}
+vbuf vbuf 0 {vdd}
 
 * clock from 50 Ohm with 50 ps edges
 vclk clks 0 pulse(0 {vdd} {tper/2} 50p 50p {tper/2-50p} {tper})
@@ -34,12 +39,13 @@ rramp rs ramp 0.1
 cramp ramp 0 1n
 
 xdut vcomp 0 clk ramp th out comparator
-* an sg13g2_buf_4 input and its wire
-cout out 0 8f
+* the top level's buffer and the routed register's input pins and wiring
+xbuf outx out vbuf 0 sg13g2_buf_4
+xwireoutx outx 0 cparasitic c=31f
 
-.csparam vdd={vdd} vref={vref} dz={dz} tper={tper} tstart={tstart} tstop={tstop}
+.csparam vdd={vdd} vref={vref} dz={dz} tper={tper} tstart={tstart} tstop={tstop} decide={decide}
 
-.save v(clk) v(out) v(th) v(ramp) i(vcomp)
+.save v(clk) v(out) v(outx) v(th) v(ramp) i(vcomp)
 
 .control
 set num_threads=1
@@ -51,7 +57,7 @@ let period = tper
 meas tran tfirst when v(clk)=$&half rise=1
 
 * trip: the input at the deciding edge and one clock earlier
-meas tran tout when v(out)=$&half rise=1 from=$&tstart
+meas tran tout when v(outx)=$&half rise=1 from=$&tstart
 let edge = tfirst + floor((tout - tfirst)/period)*period
 meas tran vtrip1 find v(ramp) at=$&edge
 let edge0 = edge - period
@@ -62,13 +68,14 @@ meas tran icomp avg i(vcomp) from=$&tstart to=$&tstop
 let current_ua = -icomp*1e6
 print trip_error_mv current_ua
 
-* Decision time, 1.2 mV past the trip point just found, on alternate sides at
-* alternate clocks. Each time is preset out of range, so a missing crossing reads as seconds.
-let start = trip - 1.2e-3 - 4e-3
-let hold = trip - 1.2e-3
+* Decision time at the buffer output, decide past the trip point just found,
+* on alternate sides at alternate clocks. Each time is preset out of range, so
+* a missing crossing of the clock or of the output reads as seconds.
+let start = trip - decide - 4e-3
+let hold = trip - decide
 alterparam from = $&start
 alterparam to = $&hold
-alterparam overdrive = 1.2e-3
+alterparam overdrive = $&decide
 alterparam tstart = 2n
 alterparam tramp = 0.1n
 reset
@@ -82,13 +89,13 @@ while clock < 7
   let tclock = -10
   let trise = 10
   meas tran tclock when v(clk)=$&half rise=$&clock
-  meas tran trise when v(out)=$&half rise=1 from=$&tclock
+  meas tran trise when v(outx)=$&half rise=1 from=$&tclock
   let worst = max(worst, trise - tclock)
   let clock = clock + 1
   let tclock = -10
   let tfall = 10
   meas tran tclock when v(clk)=$&half rise=$&clock
-  meas tran tfall when v(out)=$&half fall=1 from=$&tclock
+  meas tran tfall when v(outx)=$&half fall=1 from=$&tclock
   let worst = max(worst, tfall - tclock)
   let clock = clock + 1
 end

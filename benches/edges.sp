@@ -11,7 +11,7 @@ Dead-zone edges: trip points, threshold kickback and decision time of both compa
 
 * Ramp: three clocks to settle, then 16 mV in 80 ns (0.4 mV a clock, so a trip
 * point is known to 0.2 mV). The span holds every trip within 8 mV of its
-* threshold, and the widest of the 30 samples lies 5.6 mV off.
+* threshold, and the widest of the 30 samples lies 6.8 mV off.
 .param span=8m tstart=6n tramp=80n tstop={tstart+tramp}
 .param lowfrom={vref-dz+span} lowto={vref-dz-span}
 .param highfrom={vref+dz-span} highto={vref+dz+span}
@@ -53,12 +53,6 @@ crh rh 0 1n
 * comparators and their buffers
 xlow vcomp 0 clk thl rl up comparator
 xhigh vcomp 0 clk rh thh down comparator
-* the comparators' own wiring, estimated, as at the top level
-xwirecompclk clk 0 cparasitic c=10f
-xwirecompl thl 0 cparasitic c=3f
-xwirecomprl rl 0 cparasitic c=3f
-xwirecomprh rh 0 cparasitic c=3f
-xwirecomph thh 0 cparasitic c=3f
 xbufl upx up vbuf 0 sg13g2_buf_4
 xbufh downx down vbuf 0 sg13g2_buf_4
 * the routed register's input pins and wiring

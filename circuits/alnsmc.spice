@@ -37,12 +37,6 @@ xcaphigh4 vthh vss cap_cmim w=41u l=41u
 
 * wire loads
 xwireclk clk vss cparasitic c=30f
-* The comparators' own wiring, estimated, while the top level simulates their schematic:
-* 5 fF of clock and 3 fF on each input per comparator
-xwirecompclk clk vss cparasitic c=10f
-xwirecompl vthl vss cparasitic c=3f
-xwirecomph vthh vss cparasitic c=3f
-xwirecompreg vreg vss cparasitic c=6f
 * up and down: the routed register's input pins and wiring, 31 fF each
 xwireup up vss cparasitic c=31f
 xwiredown down vss cparasitic c=31f

@@ -25,5 +25,5 @@ xm6 pull out ltail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xm7 vin mirror ltail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xm6: a skew that shifts the threshold up cost 1 mV at light load for 1 deg
 xm8 ltail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one bias unit, matched to the buffer's fixed sink
 xm9 pull pull vin vin sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ eight 1 um fingers
-xm10 lift pull vin vin sg13_lv_pmos w=7u l=1u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u $ 7/8 of the unit: the follower keeps about an eighth of the fixed sink, which covers the mismatch of the two units
+xm10 lift pull vin vin sg13_lv_pmos w=7u l=1u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u $ 7/8 of the unit, so it never outruns the fixed sink. At 0.04 mA the pair is only partly steered: the pull-up gives 67 to 78 % of the fixed sink and the follower keeps 27 to 42 %
 .ends ota

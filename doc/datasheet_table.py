@@ -60,6 +60,8 @@ SOURCES = {
     "reset_load": TOP,
     "static_descent": TOP,
     "model_unit": "model",
+    "model_second": "model and transistors",
+    "register_deadline": "flow",
 }
 
 HEADER = ["row", "where", "value", "unit", "netlist"]

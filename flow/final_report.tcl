@@ -24,6 +24,13 @@ foreach corner $::env(CORNERS) {
   report_checks -scenes $corner -path_delay min -format slack_only -digits 4 >> $::register_report
 }
 
+# Latest decision that the flip-flops still take, from up and down to their data pins
+foreach corner $::env(CORNERS) {
+  heading "decision to flip-flops $corner"
+  report_checks -scenes $corner -path_delay max -from [get_ports {up down}] \
+    -to [all_registers -edge_triggered -data_pins] -format full -digits 4 >> $::register_report
+}
+
 # Latest output, launched by the falling clock edge
 heading "output slow"
 report_checks -scenes slow -path_delay max -to [get_ports {on[*]}] -format full -digits 4 >> $::register_report

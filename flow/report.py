@@ -91,6 +91,33 @@ def clock_to_output(text):
     return delay
 
 
+def decision_path(text):
+    """Input delay, slack and capturing edge of the latest decision path to a flip-flop (-format full)."""
+    start = re.search(r"^Startpoint: (up|down) \(input port", text, re.M)
+    end = re.search(r"^Endpoint: \S+ \(\S+ edge-triggered flip-flop clocked by (\S+)\)", text, re.M)
+    delay = re.search(r"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+\s+[\^v]?\s*input external delay", text, re.M)
+    clocks = re.findall(r"^\s*-?\d+\.\d+\s+(-?\d+\.\d+)\s+clock \S+ \((?:rise|fall) edge\)", text, re.M)
+    slack = re.search(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)", text, re.M)
+    if not (start and end and delay and slack) or len(clocks) != 2:
+        raise ReportError("no path from up or down to a flip-flop with its input delay, edges and slack")
+    return {"input_delay": float(delay.group(1)), "slack": float(slack.group(1)), "capture": float(clocks[1])}
+
+
+def deadlines(parts, gating_slack, corners=CORNERS):
+    """Latest decision after the rising edge that the clock gate and the flip-flops still take."""
+    paths = [decision_path(section(parts, f"decision to flip-flops {corner}")) for corner in corners]
+    delays = {path["input_delay"] for path in paths}
+    if len(delays) != 1:
+        raise ReportError(f"the corners give different input delays: {sorted(delays)}")
+    input_delay = delays.pop()
+    return {
+        "input_delay_ns": input_delay,
+        "gate_deadline_ns": input_delay + gating_slack,
+        "data_deadline_ns": input_delay + min(path["slack"] for path in paths),
+        "falling_edge_ns": min(path["capture"] for path in paths),
+    }
+
+
 def violators(text):
     """Rows that report_check_types -violators lists."""
     return sum(1 for line in text.splitlines() if line.rstrip().endswith("(VIOLATED)"))
@@ -121,10 +148,12 @@ def figures(register_report, drc_report):
     antennas = counted(wiring, "antenna net violations")
     unrouted = counted(wiring, "unrouted nets")
     drc = route_violations(drc_report)
+    gating = worst_slack(slacks, "setup", GATING_GROUP)
     return {
+        **deadlines(parts, gating),
         "setup_slack_ns": worst_slack(slacks, "setup"),
         "hold_slack_ns": worst_slack(slacks, "hold"),
-        "gating_setup_slack_ns": worst_slack(slacks, "setup", GATING_GROUP),
+        "gating_setup_slack_ns": gating,
         "gating_hold_slack_ns": worst_slack(slacks, "hold", GATING_GROUP),
         "clock_to_output_ns": clock_to_output(section(parts, "output slow")),
         "violations": drc + antennas + unrouted + electrical,

@@ -9,13 +9,16 @@ import sys
 import time
 from pathlib import Path
 
+from cosim import CosimError, deadline_margin, deadlines
 from report import ReportError, read_figures
 
 SOURCE = Path(__file__).resolve().parent
 DESIGN = "shift_register"
 PLATFORM = "ihp-sg13g2"
+REGISTER = SOURCE.parent / "circuits" / "register.spice"
 PRINTED = ("setup_slack_ns", "hold_slack_ns", "gating_setup_slack_ns", "gating_hold_slack_ns",
-           "clock_to_output_ns", "violations")
+           "clock_to_output_ns", "violations", "gate_deadline_ns", "data_deadline_ns",
+           "cosim_gate_deadline_ns", "cosim_data_deadline_ns", "deadline_margin_ns")
 
 
 def fail(message):
@@ -70,6 +73,13 @@ def main():
         found = read_figures(reports)
     except (OSError, ReportError) as error:
         fail(f"report missing or unreadable: {error}")
+    # The simulated register must not take a decision later than the routed one
+    try:
+        found.update(deadlines(REGISTER.read_text(), found["falling_edge_ns"]))
+    except (OSError, CosimError) as error:
+        fail(f"{REGISTER}: {error}")
+    found["deadline_margin_ns"] = deadline_margin(found)
+
     print(f"flow: violations are {found['route_drc']} routing DRC, {found['antenna_nets']} antenna nets, "
           f"{found['unrouted_nets']} unrouted nets and {found['electrical']} slew, capacitance or fanout",
           file=sys.stderr)

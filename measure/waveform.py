@@ -93,6 +93,12 @@ def moves(time, counts, start, stop):
     return sum(counts[row] != counts[row - 1] for row in rows[1:])
 
 
+def move_times(time, counts, start, stop):
+    """Times of the changes of the unit count between start and stop."""
+    rows = _span(time, start, stop)
+    return [time[row] for row in rows[1:] if counts[row] != counts[row - 1]]
+
+
 def last_move(time, counts, start):
     """Time of the last change of the unit count after start, or start when none."""
     rows = _span(time, start, time[-1])
@@ -129,6 +135,17 @@ def last_entry(time, values, low, high, start):
     if not found and not all(low <= values[row] <= high for row in rows):
         raise MeasureError("no entry found although the signal left the window")
     return found[-1] if found else start
+
+
+def first_rise(time, values, level, start):
+    """Time of the first upward crossing of level after start; the signal must start below it."""
+    rows = _span(time, start, time[-1])
+    if values[rows[0]] >= level:
+        raise MeasureError(f"the signal is already at {values[rows[0]]:.4g}, not below {level:.4g}, at {start:g} s")
+    for before, after in zip(rows, rows[1:]):
+        if values[after] >= level:
+            return _crossing(time, values, before, after, level)
+    raise MeasureError(f"the signal never rises through {level:.4g} after {start:g} s")
 
 
 def _crossing(time, values, before, after, level):

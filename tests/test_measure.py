@@ -4,7 +4,7 @@ import pytest
 
 from measure import iq, regulate, ripple, static, step
 from measure.bench import phase_ends
-from measure.waveform import MeasureError, last_entry, moves, read_params, read_table, worst_error
+from measure.waveform import MeasureError, first_rise, last_entry, moves, read_params, read_table, worst_error
 
 NS = 1e-9
 VDD = 1.2
@@ -166,6 +166,17 @@ def test_static_counts_moves_only_inside_windows():
     assert figures["error_mv"] == pytest.approx(12.5, abs=0.1)
 
 
+@pytest.mark.parametrize("changes, latest", [([(0, 2), (250, 3), (330, 4)], 150), ([(0, 2), (120, 3), (480, 4)], 180)])
+def test_static_latest_handoff(changes, latest):
+    # A first level to 100 ns, then steps at 100 and 300 ns, each level judged over its last 100 ns
+    time, vreg = ramp([(0, 0.9), (600, 0.9)])
+    params = {"vdd": VDD, "t_window": 100 * NS, "t_end0": 100 * NS, "t_end1": 300 * NS, "t_end2": 500 * NS,
+              "t_top": 500 * NS, "t_fall_end": 600 * NS}
+    figures = static.compute(table_of(time, vreg, staircase(time, changes)), params)
+    assert figures["handoff_ns"] == pytest.approx(latest, abs=0.6)
+    assert figures["handoff_room_ns"] == pytest.approx(100)
+
+
 def test_static_without_window_fails():
     time, vreg = ramp([(0, 0.9), (400, 0.9)])
     params = {"vdd": VDD, "t_end0": 200 * NS, "t_top": 200 * NS, "t_fall_end": 400 * NS}
@@ -191,19 +202,110 @@ def test_ripple_peak_to_peak():
     assert figures["moves"] == 0
 
 
-def test_iq_subtracts_load_and_capacitor():
-    time, vreg = ramp([(0, 0.9), (200, 0.9), (400, 0.902)])
-    load = [0.1e-3 if moment < 200 * NS else 10e-3 for moment in time]
-    # Supply current is negative into the source: load plus 250 uA, then load plus 300 uA plus 1 nF * 2 mV / 200 ns.
-    drawn = [-(i + (250e-6 if moment < 200 * NS else 300e-6 + 10e-6)) for i, moment in zip(load, time)]
-    table = table_of(time, vreg, [0] * len(time), **{"i(vsupply)": drawn, "i(vload)": load})
-    params = {"vdd": VDD, "cload": 1e-9, "t_start0": 20 * NS, "t_stop0": 190 * NS, "t_start1": 210 * NS, "t_stop1": 390 * NS}
-    figures = iq.compute(table, params)
+IQ_PARAMS = {"vdd": VDD, "cload": 1e-9, "fclk": 500e6, "top_cycles": 5, "t_start0": 20 * NS, "t_stop0": 100 * NS,
+             "t_top_open": 300 * NS, "t_top_close": 1000 * NS, "t_start1": 1100 * NS, "t_stop1": 1300 * NS}
+
+
+def iq_run(vreg_corners, up_at, units_at=None, controller=(250e-6, 400e-6, 300e-6)):
+    """A run of the iq deck: vreg through its corners, up rising at up_at ns and units on from units_at ns.
+
+    The controller draws the first current up to 200 ns, rises to the second by 600 ns and holds it to
+    1000 ns, then draws the third. The supply also carries the load and the load capacitor's charge.
+    """
+    time, vreg = ramp(vreg_corners)
+    _, load = ramp([(0, 0.1e-3), (200, 0.1e-3), (710, 6e-3), (1000, 8e-3), (1001, 10e-3), (1400, 10e-3)])
+    _, own = ramp([(0, controller[0]), (200, controller[0]), (600, controller[1]), (1000, controller[1]),
+                   (1001, controller[2]), (1400, controller[2])])
+    slope = [(vreg[min(row + 1, len(time) - 1)] - vreg[max(row - 1, 0)])
+             / (time[min(row + 1, len(time) - 1)] - time[max(row - 1, 0)]) for row in range(len(time))]
+    drawn = [-(i + c + 1e-9 * s) for i, c, s in zip(load, own, slope)]
+    up = [VDD if moment >= up_at * NS else 0.0 for moment in time]
+    units_at = up_at + 2 if units_at is None else units_at
+    counts = [1 if moment >= units_at * NS else 0 for moment in time]
+    return table_of(time, vreg, counts, **{"i(vsupply)": drawn, "i(vload)": load, "v(vthl)": [0.875] * len(time),
+                                           "v(xdut.up)": up})
+
+
+# vreg falls 24.5 mV over the slow ramp, which discharges 1 nF at 49 uA, and comes within 0.2 mV of vthl
+# (0.875 V) when up rises at 711 ns. The top phase is then 699 to 709 ns.
+TOP = [(0, 0.9), (200, 0.9), (700, 0.8755), (710, 0.8752), (712, 0.874), (1400, 0.874)]
+
+
+def test_iq_top_phase_known_answer():
+    figures = iq.compute(iq_run(TOP, 711), IQ_PARAMS)
     assert figures["controller0_ua"] == pytest.approx(250, abs=0.5)
+    assert figures["controller_top_ua"] == pytest.approx(400, abs=0.5)
     assert figures["controller1_ua"] == pytest.approx(300, abs=0.5)
-    assert figures["controller_ua"] == pytest.approx(300, abs=0.5)
-    swapped = dict(params, t_start0=210 * NS, t_stop0=390 * NS, t_start1=20 * NS, t_stop1=190 * NS)
-    assert iq.compute(table, swapped)["controller_ua"] == pytest.approx(300, abs=0.5)
+    assert figures["controller_ua"] == pytest.approx(400, abs=0.5)
+    assert figures["top_decision_ns"] == pytest.approx(711, abs=0.5)
+    assert figures["top_above_vthl_mv"] == pytest.approx(0.381, abs=0.01)
+    assert figures["top_load_ma"] == pytest.approx(5.93, abs=0.01)
+
+
+@pytest.mark.parametrize("currents, phase", [((450e-6, 400e-6, 300e-6), "controller0_ua"),
+                                             ((250e-6, 400e-6, 450e-6), "controller1_ua")])
+def test_iq_takes_the_largest_phase(currents, phase):
+    figures = iq.compute(iq_run(TOP, 711, controller=currents), IQ_PARAMS)
+    assert figures[phase] == pytest.approx(450, abs=0.5)
+    assert figures["controller_ua"] == pytest.approx(450, abs=0.5)
+
+
+def test_iq_top_phase_with_a_unit_on_fails():
+    with pytest.raises(MeasureError, match="unit is on"):
+        iq.compute(iq_run(TOP, 711, units_at=705), IQ_PARAMS)
+
+
+def test_iq_ramp_that_stops_short_fails():
+    # The load holds below the top and vreg 5 mV above vthl, so the first up comes with the 10 mA step,
+    # or with a decision that noise forces earlier.
+    short = [(0, 0.9), (200, 0.9), (700, 0.880), (1000, 0.880), (1003, 0.870), (1400, 0.870)]
+    with pytest.raises(MeasureError, match="outside the slow ramp"):
+        iq.compute(iq_run(short, 1003.5), IQ_PARAMS)
+    with pytest.raises(MeasureError, match="5.00 mV above vthl"):
+        iq.compute(iq_run(short, 900), IQ_PARAMS)
+
+
+def test_iq_load_that_jumps_past_the_top_fails():
+    jump = [(0, 0.9), (200, 0.9), (700, 0.885), (702, 0.870), (1400, 0.870)]
+    with pytest.raises(MeasureError, match="above vthl"):
+        iq.compute(iq_run(jump, 702.5), IQ_PARAMS)
+
+
+def test_iq_top_outside_the_slow_ramp_fails():
+    early = [(0, 0.9), (200, 0.9), (250, 0.874), (1400, 0.874)]
+    with pytest.raises(MeasureError, match="outside the slow ramp"):
+        iq.compute(iq_run(early, 251), IQ_PARAMS)
+    with pytest.raises(MeasureError, match="never rises"):
+        iq.compute(iq_run(TOP, 2000), IQ_PARAMS)
+
+
+def test_first_rise():
+    time, up = ramp([(0, 0.0), (10, 0.0), (11, VDD), (20, VDD), (21, 0.0), (30, 0.0), (31, VDD), (40, VDD)])
+    assert first_rise(time, up, VDD / 2, 0) == pytest.approx(10.5 * NS)
+    assert first_rise(time, up, VDD / 2, 25 * NS) == pytest.approx(30.5 * NS)
+    with pytest.raises(MeasureError, match="already"):
+        first_rise(time, up, VDD / 2, 15 * NS)
+    with pytest.raises(MeasureError, match="never rises"):
+        first_rise(time, [0.0] * len(time), VDD / 2, 0)
+
+
+def test_iq_up_high_from_the_start_fails():
+    # An up column stuck high, as a swapped or inverted probe would give, has no first decision.
+    with pytest.raises(MeasureError, match="already"):
+        iq.compute(iq_run(TOP, 0), IQ_PARAMS)
+
+
+def test_iq_needs_the_decision_and_threshold():
+    table = iq_run(TOP, 711)
+    del table["v(xdut.up)"]
+    with pytest.raises(MeasureError):
+        iq.compute(table, IQ_PARAMS)
+    table = iq_run(TOP, 711)
+    del table["v(vthl)"]
+    with pytest.raises(MeasureError):
+        iq.compute(table, IQ_PARAMS)
+    with pytest.raises(MeasureError):
+        iq.compute(iq_run(TOP, 711), {key: value for key, value in IQ_PARAMS.items() if key != "top_cycles"})
 
 
 def test_unit_count_needs_sixteen_bits():

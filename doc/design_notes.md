@@ -35,7 +35,7 @@ The HV device gives only about a sixth of the LV current per width at the gate f
 
 **The diode-node pull-up is a constant current.** A PMOS from vin to the pass gate with its gate on the OTA's diode node was meant to source more when vreg is high. In a 5T OTA the output carries no DC current, so the diode side carries half the tail at every DC load, and the pull-up only steals a fixed part of the sink. That cost range at ss_hot (3.71 to 3.15 units at 12u) and the sink's slew. At 16u it sourced more than the 10 uA sink, and the loop settled at vreg = 0.61 V at ss_hot. There the OTA output had fallen onto its tail, its output device was in triode, and the two sides of the pair again carried half the tail each, so the pull-up held the pass device off (offset bench, ss_hot, scratch copy).
 
-**Steered pull-up.** The OTA now has a second output, lift. A 1u/0.5u NMOS pair compares the OTA output with its diode node and steers one bias unit through an 8:7 PMOS mirror into the pass gate. At light load the output sits 0.15 to 0.25 V above the diode node, the unit is steered, and the pull-up supplies 7/8 of the fixed sink, so the follower runs at about an eighth of its current and its V_GS falls by 0.06 to 0.08 V. From mid-load down the output is below the diode node and the pull-up is off, so the sink's full slew and the follower's V_GS at full analog current are as before. The pull-up never exceeds the fixed sink, because both come from one bias unit and the mirror is 8:7, so the follower cannot cut off and leave the gate without its low impedance. A skew that moves the steering threshold up by about 60 mV gave back 1 deg at ss 1.32 V 0 C but cost 1 mV at light load, so the pair is matched.
+**Steered pull-up.** The OTA now has a second output, lift. A 1u/0.5u NMOS pair compares the OTA output with its diode node and steers one bias unit through an 8:7 PMOS mirror into the pass gate. At light load the output sits above the diode node, most of the unit is steered, and the pull-up takes over much of the fixed sink's current, so the follower runs at a fraction of it and its V_GS falls. The pair is not fully steered there, though. At 0.04 mA the output sits only 0.19 to 0.24 V above the diode node, the pull-up supplies 67 to 78 % of the fixed sink and the follower carries 27 % (ss_high_cold) to 42 % (ff_hot) of it, including the adaptive sink's 0.4 to 1.9 uA, not the eighth that the 8:7 mirror would give (operating points of the loop bench at its first load point, `signoff sim signoff/alnsmc.toml loop --schematic` and `signoff sim benches/crossings.toml loop --schematic --corner ss_high_cold,ff_wcs` on a copy whose deck prints the device currents, design time; the extracted loop has the same operating point, since only capacitance is extracted). From mid-load down the output is below the diode node and the pull-up is off, so the sink's full slew and the follower's V_GS at full analog current are as before. The pull-up never exceeds the fixed sink, because both come from one bias unit and the mirror is 8:7, so the follower cannot cut off and leave the gate without its low impedance. A skew that moves the steering threshold up by about 60 mV gave back 1 deg at ss 1.32 V 0 C but cost 1 mV at light load, so the pair is matched.
 
 The other sizes follow from the range and the margin. The follower is 72u (light load, but range down 0.5 units), the adaptive mirror 1:3 (range back up), the mirror 128u and the tail 16 units (light load, then the OTA pole), and the pass device first 112u, then 104u for the margin at the cold crossings (below). The figures here are with 112u. On the schematic (`signoff sim signoff/alnsmc.toml offset loop units adaptive --schematic`, design time):
 
@@ -67,6 +67,28 @@ The smaller follower and the weaker pull-up cost light-load error for almost no 
 **A second operating point at full load.** At ff_cold the loop bench's operating point at the full analog current (15.7 mA) converged to vreg = -9.8 V, where the pass device with 11 V across it also carries the ideal sink's current. The DC sweep reached the regulated point by continuation and the cold op did not, so the bench sets a nodeset of V_REF on vreg and the sense input.
 
 **Supply rejection at ss_hot.** psr freezes the array at the fewest units that hold 5 mA inside the window. With the wider range it picks 2 units at ss_hot and leaves the pass device near its gate floor, where the OTA has little gain, and the rejection at 1 MHz fell from 13.7 to 6.5 dB.
+
+**Controller current at the top of the analog range.** Once the iq bench measured the top of the analog range (Benches), the controller drew 417.8 uA at tt on the schematic, and 414.7 uA on the extracted core with the drawn comparator (`signoff sim signoff/alnsmc.toml iq --corner tt`, design time), against 400 uA. The loop's own current rises from about 200 uA at light load to 273 uA at full analog current, mostly through the 1:3 adaptive sink and its sense copy, while the 16-unit OTA tail is fixed. We compared levers on copies of the tree with one change each, on the schematic with the comparator's earlier schematic. The screen ran the loop bench and a scratch deck of the loop's own current along its load line at the five corners and the two cold crossings (`signoff sim scratch.toml current loop --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_high_cold,ff_wcs`, where scratch.toml includes benches/crossings.toml). Levers that passed it also ran the offset and adaptive benches, the step at ss_hot with its 5 mismatch samples and the iq bench at tt (`signoff sim scratch.toml offset adaptive --schematic`, `step --corner ss_hot --schematic` and `iq --corner tt --schematic`). All are design-time runs.
+
+| Lever | Own current at full analog current, tt (uA) | Controller at the top, tt (uA) | Range at ss_hot, ff_hot (units) | Margin at ss_high_cold, ff_wcs (deg) | light_load at ff_hot (mV) | Recovery at ss_hot, worst of 5 samples (ns) |
+|---|---|---|---|---|---|---|
+| None | 273.2 | 417.8 | 3.24, 2.69 | 48.5, 50.7 | 18.5 | 61.6 |
+| Adaptive mirror 1:1 | 224.6 | 370.3 | 2.70, 2.25 | 47.3, 50.2 | 17.3 | 109.6 without mismatch |
+| Adaptive mirror 1:1.5 | 235.1 | 380.4 | 2.84, 2.37 | 48.0, 50.7 | 17.6 | 133.2 |
+| Adaptive mirror 1:2 | 246.8 | 392.0 | 2.98, 2.49 | 48.4, 50.8 | 17.9 | one sample ends below the window |
+| OTA tail of 14 units | 252.9 | 397.5 | 3.15, 2.60 | 46.8, 49.0 | 17.6 | 61.9 |
+| OTA tail of 12 units | 232.3 | not run | 3.04, 2.50 | 44.6, 46.8 | not run | not run |
+| Bias resistor 44 um instead of 40 um | 250.7 | not run | 3.13, 2.60 | 46.8, 49.2 | not run | not run |
+| Bias devices 2 um long | 221.0 | not run | 3.05, 2.58 | 43.1, 46.9 | not run | not run |
+| PMOS current limit on the sense copy | 227.9 | not run | 3.03, 2.46 | 49.6, 52.0 | not run | not run |
+| 5 kOhm in the sense copy's source | 249.9 | not run | 3.13, 2.57 | 48.8, 50.8 | not run | not run |
+| 10 kOhm in the sense copy's source | 238.3 | not run | 3.06, 2.50 | 48.9, 50.7 | not run | not run |
+| 15 kOhm in the sense copy's source | 230.9 | 376.6 | 3.00, 2.44 | 48.9, 50.7 | 17.9 | 63.5 |
+| 20 kOhm in the sense copy's source | 226.1 | 372.0 | 2.96, 2.40 | 48.9, 50.6 | 17.9 | 63.6 |
+
+A weaker adaptive mirror loses the recovery at ss_hot, and a smaller tail or bias current loses the margin at the cold crossings, which the extracted loop reads about 2 degrees lower than the schematic. The 15 kOhm resistor (rppd, 1 um by 58 um) looked like the lever, so we drew it above the vin bus with the sense copy's source rising to it. On the extracted loop it was DRC and LVS clean (`signoff run signoff/analog_loop.toml`, 52.2 deg at ff_cold), kept 46.8 and 49.0 deg at the cold crossings (`signoff run signoff/crossings.toml`), light_load at 16.8 mV and loop_offset within 3.2 mV over 30 samples (`signoff sim signoff/alnsmc.toml loop offset adaptive units`), and brought the controller to 373.5 uA at tt. It still failed the step at ff_hot. With the drawn comparator the array cycled between 1 and 5 units every 36 ns and recovery read 395 ns (89 moves), and at ss_hot it read 88.8 ns without mismatch and 127.5 ns at worst over 5 samples (`signoff sim signoff/alnsmc.toml step`). The same cycle came with 5 and 10 kOhm drawn, with an ideal 5 pF across the 15 kOhm in a copy of the merged netlist, and with the comparator's earlier schematic (`signoff sim signoff/alnsmc.toml step --corner ff_hot,ss_hot --samples 0` on each copy, design time).
+
+The cycle is there without any lever too. The unchanged loop with the drawn comparator recovers at ff_hot in 50.0 ns, but 3 of 5 mismatch samples at ff_hot cycle the same way (394.2 and 396.3 ns, and one run that ends 12 mV below vthl), from a scratch configuration with a 5-sample step row at ff_hot, design time. Four units (9.8 mA) hold the 10 mA load, but the fifth is decided at the edge where vreg is only 2 mV above vthl and rising at 6 mV/ns, within what the preamplifier's lag hides. Five units (12.3 mA) then overshoot to 932 mV with the pass gate pushed off to 1.12 V, and since the array can only source, vreg stays above vthh for four decisions and the array falls to one unit. The analog loop cannot carry the 7.5 mA that is left, because its full current at ff_hot is 7.37 mA (6.69 mA with 15 kOhm), and its gate needs 10 ns to come back down, so vreg falls 13 mV below vthl and the up decisions, which act two cycles late, add units again. Whether they stop at four or five is decided by a few millivolts: on the second climb the unchanged loop has vreg 5.4 mV above vthl at the fifth decision and stops, and with 10 kOhm in the sense copy's source the gate floor sits 20 mV higher and vreg only 1.9 mV above vthl, so the fifth unit comes again (scratch copies of the step deck probing the pass gate, at ff_hot, design time). Every lever in the table trims the adaptive sink or the OTA's gain near the top of the range, where that hand-off needs them, so none was taken, and the controller_current row stays open at 414.7 uA. The cycle itself needs a change in the hand-off between the two loops at ff_hot, which is open.
 
 ## Comparator
 
@@ -114,6 +136,72 @@ We tried resizing on scratch copies of the extracted netlist, each with a matchi
 
 **Drawn decision time, second attempt.** A copy of the drawn comparator with the latch NMOS at 3 um, the isolating inverters at twice their width and a stronger output latch (xsetb and xclrb 1 um, xset and xclr 1.2 um), redrawn in the same half cell, decided in 0.635 ns at ss_hot and 0.599 ns at ss_cold without mismatch, and within 0.589 to 0.656 ns over 30 samples at those two corners, every sample over 0.5 ns (edges bench on the copy's merged extracted netlist, design time). Its trip point moved to +0.785 mV at ff_hot, so it was not taken. At 1.14 V the two latch nodes hover together near 0.5 V for about 200 ps before they part, where both latch pairs are barely on, and the wiring of each latch node sets that pace. What is left is to take the output latch off its 27 um bars into the free space above the core, next to the axis, and to give the latch PMOS two fingers, which means redrawing the precharge bar above it.
 
+**Drawn decision time, third attempt.** This attempt put the isolating inverter, the output latch and the keeper in two rows beside the axis and sized the latch and the output stage with the drawn wiring in the loop. The first sizes came from a coordinate search over ten sizes on a scratch copy of the old extracted netlist, with the wiring of out and outb scaled to a quarter, on and op to 0.6 and onb and opb to half, which is what we expected the new floor plan to leave. It settled at 0.416 ns at ss_hot. Each copy in the table was then drawn, extracted and merged, and run on a scratch copy of the alone bench at the buffered output without mismatch (design time, 2 mV span at ss_hot and ss_cold, 8 mV at tt). The current is that of one comparator at tt.
+
+| Copy | Change from the row above | ss_hot (ns) | ss_cold (ns) | Trip at tt (mV) | Current (uA) |
+|---|---|---|---|---|---|
+| L1 | output rows beside the axis, latch NMOS 2.5 um, latch PMOS 2.5 um, inverter PMOS 0.75 um, xset 2 um, xsetb 1.5 um, tail switch 8 um | 0.473 | 0.465 | +0.39 | 82.6 |
+| V1 | rows 0.5 um closer together, tail switch 7 um | 0.470 | 0.464 | +0.39 | 81.6 |
+| V2 | latch NMOS 3.5 um | 0.459 | 0.452 | +0.79 | 84.2 |
+| V3, V4 | latch NMOS 2.5 um again, preamplifier tail halves 16 and 15 um, in V4 latch PMOS 2 um | 0.474, 0.481 | 0.477, 0.480 | +0.39 | 77.6, 78.8 |
+| V6 | tail halves 13.5 um and latch PMOS 2.5 um again, on column on metal4 | 0.458 | 0.461 | +0.39 | 80.9 |
+| V7 | latch gates on metal4 too | 0.479 | 0.481 | +0.39 | 81.9 |
+| V8 to V10 | latch gates on metal1 again, the out column or the latch bars on metal4 | 0.453 to 0.454 | 0.450 to 0.452 | +0.39 | 81.2 to 81.4 |
+| V11 | an and ap tracks 1.6 um apart, latch bars on metal3 | 0.444 | 0.445 | +0.39 | 81.3 |
+| V11 | with tail halves of 16, 18 and 20 um | 0.452, 0.456, 0.457 | 0.454, 0.453, 0.461 | +0.39 to +0.79 | 77.0, 74.4, 72.6 |
+| V12 | tail halves 20 um, latch bars swapped so that op takes the upper one | 0.456 | 0.464 | -0.02 | 72.3 |
+| V13 | tail halves 22 um, latch NMOS 3 um, xset 2.5 um | 0.443 | 0.453 | -0.02 | 72.9 |
+| V14 | load halves 20 um instead of 16 um | 0.446 | 0.455 | -0.01 | 70.7 |
+
+Three copies also ran the edges bench with 30 samples, through scratch copies of signoff/alnsmc.toml with the copy's layout and extracted keys (design time). L1 took 0.494 ns at ss_hot (sample 29) and 0.480 ns at ss_cold (sample 3), too close to 0.5 ns. V13 took 0.462 ns at ss_cold (sample 11), with 3 sigma about the mean of 6.8 mV (low) and 9.8 mV (high) at ss_hot, but at ff_hot the high comparator of sample 12 never tripped within the 8 mV ramp, so no edge row could be read there. Its preamplifier had too little gain left on the weaker tail, and V14 lengthens the loads to win it back.
+
+A second, independent copy, with its own output stage above the core next to the axis and vss shields beside the latch bars (tail switch 6.8 um, input devices 7.2 um, latch NMOS 2.4 um, latch PMOS 2.8 um, inverter PMOS 1.05 um, xset 1.6 um, load halves 19.2 um and tail halves 16.2 um), reached 0.490 ns at ss_hot and 0.492 ns at ss_cold over 30 samples, with 3 sigma within 6.4 mV and 136.9 uA for both comparators with their buffers at ss_hot (edges bench at those two corners on its extracted netlist, design time). It left 8 ps of margin and was dropped for V14.
+
+**The landed comparator (V14).** circuits/comparator.spice and layout/comparator.tcl now hold V14, and signoff/alnsmc.toml simulates its merged extracted netlist at the top level, without the estimated wire loads. signoff/comparator.toml reads decision_alone at the output of the top level's sg13g2_buf_4 with the register's 31 fF, against the register's 0.5 ns input delay, instead of at the comparator's own output against 0.4 ns. `signoff run signoff/comparator.toml` finds the cell DRC and LVS clean (31 devices and 6 ports match), a trip error of -0.015 mV at every corner, and the figures below. The edges figures come from `signoff sim signoff/alnsmc.toml edges --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30 -j 2` on the landed netlist.
+
+| Row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| decision_alone (ns) | 0.291 | 0.440 | 0.446 | 0.186 | 0.212 |
+| decision_time without mismatch (ns) | 0.299 | 0.440 | 0.442 | 0.190 | 0.213 |
+| decision_time, worst of 30 samples (ns) | 0.303 | 0.459 | 0.463 | 0.196 | 0.228 |
+| edge_low, 3 sigma about the mean (mV) | 4.85 | 5.24 | 4.29 | 4.92 | 6.98 |
+| edge_high, 3 sigma about the mean (mV) | 7.15 | 7.95 | 6.18 | 7.21 | 10.56 |
+| edge_low_nominal (mV) | 0.41 | 0.01 | 0.01 | 0.41 | 0.41 |
+| edge_high_nominal (mV) | -0.01 | -0.01 | -0.01 | -0.01 | -0.02 |
+| both comparators with buffers (uA) | 145.5 | 134.6 | 122.6 | 172.7 | 189.9 |
+
+Most of the 0.24 ns came out of the output latch. Timed at ss_hot on a scratch copy of the alone bench, on the drawn netlist of bc9c5a8 and on V14, the nodes cross half the supply this many picoseconds after the clock:
+
+| Node | bc9c5a8 | V14 |
+|---|---|---|
+| on, op | 137 to 139 | 95 to 97 |
+| onb, opb | 338 to 350 | 236 to 260 |
+| out | 459 to 520 | 247 to 307 |
+| buffer output | 665 to 678 | 407 to 440 |
+
+With the output latch beside the axis, out and outb carry 5.8 and 5.5 fF of wiring instead of 9.8 and 10.1 fF, and 1.3 fF between them instead of 4.5 fF, which counts twice because they swing apart. With that load and xset at 2.5 um, a rising out follows on within 150 to 180 ps instead of 320 to 330 ps, and a falling one follows opb within 65 ps instead of 170 ps. The wider latch pairs and the 7 um tail switch bring on and op across half the supply 40 ps sooner, the inverter stage is 40 to 70 ps faster, and the sharper edge on out saves the buffer about 40 ps.
+
+The cost is offset. The preamplifier tail halves went from 13.5 to 22 um, so the tail carries 26 uA at tt instead of 41 uA, which pays for the larger latch. Both comparators with their buffers draw 145.5 uA at tt against 150.1 uA before (edges bench at tt, on the schematic of bc9c5a8, design time). The loads grew from 32 to 40 um, but with the lower gm the gain is 5.3 at tt and 4.3 at ss_hot instead of 5.8 and 4.6, so the latch's share of the offset rises. At ff_hot, edge_high's 3 sigma about the mean rose from 6.97 to 10.56 mV, while edge_low went from 7.44 to 6.98 mV. Both stay within 15 mV.
+
+The planted fault preamplifier_load (tests/faults/preamplifier_load.patch, one load at 2 x 19 um) applies to the tree and is caught. On a patched copy of the tree, with its own layout and extraction, the edges bench without mismatch reads edge_low_nominal 1.61 to 2.01 mV and edge_high_nominal -1.21 to -1.62 mV at the five corners, against 1 mV.
+
+**Preamplifier pair at ss_hot, landed loads.** At ss_hot and 1.14 V the pair keeps 0.269 V across drain and source with both inputs at the low edge (0.875 V) and 0.213 V at the high edge (0.925 V), against a V_DSsat of 0.137 and 0.138 V, so it stays in saturation with 75 mV to spare where the 32 um loads left 21 mV. The tail carries 23.7 and 25.3 uA there, and the gain is 4.26 and 4.28. Over the five corners the gain runs from 4.3 (ss_hot) to 6.2 (ff_cold). These are operating points of the landed schematic (`signoff sim` of a scratch deck with `--schematic` at each corner, design time).
+
+**Decision time at small overdrive.** The alone bench cannot place 0.1 mV of overdrive, because it finds the trip point only to 0.2 mV. A scratch deck built from it (buffered output, merged extracted netlist, design time) first finds the trip point from each side on a ramp of 0.025 mV a clock, after the input has settled 2 mV away on that side. It then holds the input 2 mV away, moves it to 0.3 mV short of the trip point for ten clocks, and 0.3 ns after a rising edge steps it to the overdrive past the trip point. The next decision is timed at the buffer output, rising and then falling.
+
+| Overdrive (mV) | ss_hot, rise and fall (ns) | ss_cold, rise and fall (ns) |
+|---|---|---|
+| 1.2 | 0.389, 0.402 | 0.375, 0.392 |
+| 0.5 | 0.426, 0.435 | 0.417, 0.430 |
+| 0.3 | 0.453, 0.457 | 0.449, 0.458 |
+| 0.2 | 0.483, 0.481 | 0.483, 0.490 |
+| 0.15 | 0.516, 0.506 | 0.525, 0.532 |
+| 0.1 | one clock late | one clock late |
+
+At 0.1 mV the first decision after the step leaves the output where it was, and the next one flips it. Between 1.2 and 0.15 mV the time grows by 50 to 70 ps for each factor of e in the overdrive. The alone bench, which alternates sides at every clock, reads 0.440 ns at ss_hot and 1.2 mV, so decision_alone is read on the slow side of these figures.
+
+**Decisions alternate near the trip point.** With a constant input held from 0.6 mV below to 0.2 mV above the threshold at ss_hot, the landed comparator decides high and low on alternate clocks. At 0.8 mV below it stays low and at 0.4 mV above it stays high (scratch copy of the alone bench with the input held for 60 clocks, design time). The drawn comparator of bc9c5a8 stays low up to 0.2 mV above and decides two high, two low at 0.4 mV. An input that rises slowly from below first flips the output 0.28 mV below the threshold. The band sits within the edge rows, and we have not traced its cause.
+
 ## Digital loop
 
 **vlnggen output name.** ngspice's vlnggen names its library after the first `.v` source, so with `.sv` sources alone it wrote a file called `.so`, and ngspice exits 0 when the build fails. The Makefile renames the output and stops with the build log when it is missing.
@@ -143,6 +231,25 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **Flow traps.** OpenSTA takes one of -early and -late per set_timing_derate call, and set_input_delay takes -max and -min in separate calls. A Tcl hook such as POST_FINAL_REPORT_TCL is sourced inside a procedure, so its variables must be global. sta::max_fanout_violation_count crashed openroad in a run that read the final database by hand, and report_check_types -violators gives the same counts. yosys-abc needs TMPDIR=/tmp.
 
+**Decisions that the routed register would miss.** d_cosim took up and down through 20 ps bridges, so the simulated register accepted a decision until the falling edge, 1 ns after the deciding edge. The routed register needs it 0.5273 ns after the rising edge at its flip-flops (the SDC's 0.5 ns input delay plus 0.0273 ns of data setup slack) and 0.5649 ns after it at its clock gate (plus 0.0649 ns of gating slack), from report_checks on the routed design of `flow/run.py` (design time). One delay on every copy cannot match both. With both copies at the flip-flops' delay, a withdrawal between the two deadlines reaches silicon's gate in time, so silicon holds while the simulation moves. With the gate's copy undelayed (design review M5), a withdrawal after 0.565 ns closes the simulated gate although silicon's gated clock has already fallen on the old decision, so the simulation holds where silicon adds a unit. The wrapper (rtl/register_cosim.sv) now takes each decision twice. A gate in front of shift_register takes the copies delayed by 0.436 ns, the register itself the copies delayed by 0.473 ns, both counted beyond the clock bridge's 20 ps, so d_cosim takes a decision until 0.564 ns at the gate and 0.527 ns at the flip-flops. The gate's copies carry 0.436 ns and not 0.435 ns because the gating slack came out at 0.0649 ns. Every bridge slices at half the supply, where the flow times its arrivals, so the edges add no delay of their own. The synthesised register is unchanged.
+
+The flow bench prints both deadlines of the routed register and of the wrapper, and the row register_deadline fails when d_cosim would take a decision later than the routed register (margin 0.0003 ns, at the flip-flops, `signoff sim signoff/alnsmc.toml flow`, design time). tests/test_register_timing.py runs the wrapper in ngspice with decisions raised and withdrawn 0.546 ns after the edge, and each of three joined variants (both copies at 0.436 ns, both at 0.473 ns, the gate's copies undelayed) ends with a different unit count.
+
+The top-level benches before and after the split (`signoff sim signoff/alnsmc.toml step ripple static polarity --corner tt,ss_hot --samples 0`, design time, on HEAD bc9c5a8 and on the split bridges):
+
+| Figure | tt, before | tt, after | ss_hot, before | ss_hot, after |
+|---|---|---|---|---|
+| Recovery (ns) | 17.712 | 17.709 | 59.202 | 59.203 |
+| Frozen (ns) | 18.985 | 18.986 | 60.987 | 60.987 |
+| Droop (mV) | 53.262 | 53.262 | 79.616 | 79.614 |
+| Static error (mV) | 19.446 | 19.446 | 16.655 | 25.087 |
+| Static moves in the windows | 0 | 0 | 0 | 1 |
+| Ripple (mV) and moves | 0.0272, 0 | 0.0272, 0 | 0.0179, 0 | 0.0179, 0 |
+| Units added and removed (polarity) | 10, 8 | 10, 8 | 10, 8 | 10, 8 |
+| Falling edge to the first unit's gate (ns) | 0.981 | 0.981 | 0.996 | 0.996 |
+
+**A late hand-off in the static staircase at ss_hot.** With the split bridges static_frozen is missed at ss_hot. The 3 mA level lies just above the analog range there, so vreg creeps down to vthl at about 0.02 mV/ns, and the low comparator (schematic) decides up 0.68, 0.60, 0.56, 0.54 and 0.53 ns after the edge as its overdrive grows, and withdraws in each following cycle. Each of these arrives after the flip-flops' deadline, as it would in silicon, and the first up that counts came 0.519 ns after its edge, so the first unit turned on at 537 ns instead of 513 ns. That is 97 ns after the step and 7 ns into the level's 80 ns window, which then holds one move and reads 25.1 mV of error (a scratch copy of the static deck saving up and clk, ss_hot, design time). With the drawn comparator at the top level the same level hands off 69 ns after its step at ss_hot, 21 ns before its window opens, and static_frozen is met with no move in any window at the five corners, at an error of 22.9 mV at worst (ff_hot). The latest hand-off is 27 ns after its step at ss_cold, 21 ns at tt and 13 ns at ff_hot, and at ff_cold the array never moves (`signoff sim signoff/alnsmc.toml static` at the five corners, design time). The levels stay 170 ns long, because with the drawn comparator static already takes 447 s (ff_hot) to 487 s (ss_cold) of CPU a corner, and 80 ns more a level would add about 140 s and take a run past the 10 minutes that one simulation may take. The hand-off at the top of the analog range has no fixed bound, since a level that sits a few microamps past the range lets vreg creep to vthl as slowly as that excess allows. The bench therefore prints the latest hand-off after any step of the staircase (static.handoff_ns) beside the time a level leaves before its window (static.handoff_room_ns), so a hand-off that drifts toward its window shows on every run before it lands inside one.
+
 ## Loop model
 
 **Result vectors in ngspice's const plot.** In the model bench's first AC deck the full-load point read 0 mA and the loop gain never crossed unity, because a vector made with `let` in a `.control` block lives in the current plot and was gone once `setplot const` was called. The noise deck lost the preamplifier's gain after `noise` the same way. Every result vector is now made in the const plot before the first analysis, as benches/loop.sp does.
@@ -157,6 +264,18 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **The model without the pass gate's slew.** Once the extracted analog loop carried the follower's p-well junction and the steered pull-up, the model's recovery fell away from the transistors' at three corners (17.8 % at ss_cold, 20.3 % at ff_cold and 61.7 % at ff_hot in the CI run of commit a901db9), and it drooped 7 to 24 mV less than they did. The linear loop let the analog current follow its load line through one pole, while the transistors' pass gate must first slew down from its light-load level on the sink's 10 uA into about 400 fF. At ff_hot that delay left vreg 4 mV above vthh after the array's overshoot, so a unit came off and the recovery doubled. The model bench now runs a transient of the analog loop alone (vreg forced from its light-load level to vthl) and limits the rise of the analog current to the ramp that reaches 90 % of that swing in the same time. A ramp fitted from 10 to 90 % of the swing left ff_cold at 18.1 % and ff_hot at 60.1 %, because it skips the slow start. With the ramp from the step, the model bench gives 0.4 to 10.0 % at the five corners (`signoff sim signoff/alnsmc.toml model` at the five corners, design time).
 
+**The pass gate as a state.** The ramp of the note above reached 10 % of the light-load swing at 0.57 to 0.94 ns, where the transistors take 2.1 to 2.95 ns, and it slowed the step from mid-load as well (design review E3). The model now carries the pass gate voltage, which falls no faster than the buffer's sinks less the steered pull-up discharge its capacitance, and reads the current from the pass device's table (doc/model.md, pass gate). A fit of capacitance and pull-up alone put the first 10 % 0.3 to 0.8 ns late at tt, ss_hot and ff_hot, since the transistors' gate falls at an even rate at first while the sink grows: the OTA output drags the gate along through the follower's own capacitance. A coupled share of the aim's fall closed that. Fitted to the two stepped transients alone, the 10 mA step drooped 2.6 mV too little at tt and ff_hot, and fitted to ramps at 10 mV/ns alone the second comparison drooped 8.9 to 10.7 % too much, so the fit takes both shapes from both loads. The pull-up comes out near zero at tt and the slow corners and 12 to 16 µA at the fast ones. The inverse of the pass table first ran on an even current grid of 6 µA steps, which could not place the gate below 0.1 mA, and now runs on an even grid in log(current).
+
+**Starting the model from a transistor run.** The first start bisected for the sensed voltage u that makes the loop's target equal the transistors' analog current. Above the light load the load line falls more slowly than the output conductance term rises, so the target no longer falls with u, and at tt the bisection ran to the top of the grid (u = 1.1 V) with the gate 0.13 V below the transistors'. The second comparison's droop came out 16.6 % too deep. u is now placed where the load line supplies the transistors' current, which gives 6.9 %.
+
+**The comparator's lag and the step at ff_hot.** Since the steered pull-up (commit 7e8a4aa) the transistors' step at ff_hot adds a fifth unit on a decision 2.3 mV above the low comparator's trip, and recovers in 30.2 ns, not 12.2 ns (the same 30.18 ns with the register's single bridge and with the split bridges). The comparator sees a moving vreg through its preamplifier, whose pole (380 MHz at ff_hot, from the noise deck's AC run) lags 0.42 ns, and ten ramps across the clock phase put the transistors' lag between 0.32 and 0.52 ns. The model now decides on vreg behind that pole, which brought the last entry of the second comparison within 1.9 to 4.5 % at ss_hot and ff_hot. The step at ff_hot is still missed (59.2 %, model_recovery): the model's slew ends about 0.15 ns early, vreg is 1.6 mV higher at 63 ns, and it keeps four units. A floor under the gate at the load line's gate at 0.85 or 0.86 V, and a longer lag, were tried on that step: the floor changed nothing, and a lag of 0.63 ns took the fifth unit but left the array cycling for 389 ns. The ramp passed there only because it drooped 0.8 mV deeper than the transistors (`signoff sim signoff/alnsmc.toml model` at the five corners into build/work/model5, and scratch scripts on its parameters, design time). That decision sits within half a millivolt of the trip in the transistors themselves. Replayed into the comparator with its threshold feed, buf_4 and 31 fF, the transistors' own vreg from 48 to 68 ns gives up at 63.0 ns, and the same waveform 0.5 mV higher does not (scratch deck on a metered copy of the step at ff_hot, design time). Taken through the model's lag and trip, the transistors' vreg lies 0.13 mV below the trip at that edge and the model's 1.24 mV above it. Forced along the transistors' vreg, the model's analog loop delivers 1.8 pC more than theirs by 63 ns, 0.9 pC at the end of the slew (55.5 to 58.5 ns) and 0.9 pC in the 5 ns after it, where the transistors stay 0.1 to 0.3 mA below their own load line. A model within 1 mV of the transistors cannot place such a decision, so the figure at ff_hot was met or missed by chance (59.2 % here, 0.75 % with the ramp).
+
+**The second comparison's recovery.** The last entry into the dead-zone after the step up is set by the last unit that comes off at vthh after the array's overshoot, a decision within a millivolt of the trip, and the model's and the transistors' differed by 20 ns (24 and 31 % at ss_hot and ff_hot before the lag above, 46 % at tt after it). The row judges the overshoot, the droop and the return through vthl, and prints the last entry beside them.
+
+**The register's deadlines in the model.** Once the register took up and down through split bridges, a decision that reaches its pin after 0.527 ns misses the flip-flops and one after 0.564 ns misses the clock gate, and the register then takes the value that the comparator's output held from the clock before. The model still took every decision at the falling edge. It now times each decision from the comparator's own decision time against overdrive at the corner (a decision deck with buf_4 and 31 fF, 0.5 to 50 mV past the trip) and lets a late swap miss each deadline as the routed register does (doc/model.md, comparators). On the schematic comparator the pin was reached within 0.17 to 0.28 ns at ff_hot and within 0.30 to 0.53 ns at ss_hot, so the deadlines changed nothing at ff_hot. At ss_hot they cost the model its match on the earlier tree: a noisy up decision 0.38 mV from the trip at 83 ns came too late to withdraw, the model added a fifteenth unit as the transistors did, and its slow return from the gate's ceiling then took vreg below vthl at 129 ns (recovery 81.2 ns against 59.2 ns, 37 %, on the parameters of build/work/model_all with the decision deck run at ss_hot, design time). The last cause is the same one that makes the second comparison droop too deep.
+
+**The loop's pole on the gate.** At both AC points the fitted output conductance g equals the pass table's own conductance at the operating gate within 0.5 %, so moving the pole from the sensed voltage onto the gate, with the follower's exponential approach merging into the sink's slew, keeps the small-signal loop. It was tried as a cure for the slow return from the ceiling. Refitted at ff_hot it followed the light step worse (misfit 3.3 % against 0.8 %, 90 % of the swing at 7.2 ns against 5.85 ns) with the pull-up driven to the edge of its range, and the step ended outside the window (scratch script on the parameters of build/work/model_all, design time). At full load the fitted pole (113 MHz at ff_hot) is far below the follower's own, so it belongs to the OTA output. A second form kept the sensed voltage behind the full-load pole and gave the gate the follower's own pole, set to the light-load pole at the light-load sink (its voltage scale came out at about 38 mV at ss_hot, near n kT/q). On the drawn comparator's tree it fitted the four slew transients within 0.8 to 1.6 % at tt, ss_hot and ff_hot (1.9 to 4.3 % before) and brought the step at ff_hot to 0.26 %, but at ss_cold it missed the mid-load ramp by 7.9 % and the step by 110 %, and it left tt and ss_hot as they were (scratch script on the parameters of build/work/model_final, design time). The sensed voltage keeps its interpolated pole.
+
 ## Benches
 
 **Static fall in steps.** A first descending staircase in 1 mA steps held for 150 ns counted two moves inside its measurement windows at tt. Neither was a limit cycle. The array only sources current, so after a step down vreg rises at the excess current over 1 nF and can take longer than the settling time to reach vthh, and the expected hand-off then lands inside the window. The fall is now a 1.5 us ramp, and the bench counts the moves beyond the net change (static.descent_extra), which a unit that leaves and comes back would raise.
@@ -165,7 +284,9 @@ Up and down each fan out to seven cells (31 fF with the wiring), and the compara
 
 **CPU time of the clocked runs.** The step bench took 182 s at tt with reltol 1e-4. ngspice spent most of it evaluating devices over about 40,000 accepted timepoints for 950 ns, some 84 a clock cycle, and these are set by the clock and bridge breakpoints rather than by the truncation error: trtol 20 and a 200 ps maximum step changed neither the count nor the time (scratch copies of the tt run, `ngspice -b`). reltol 1e-3 halved the time, and the step's figures moved by 0.01 ns and 0.004 mV, so every top-level deck sets it. The benches other than regulate and reset also start with the supply up from the operating point and release rst_n at 10 ns, so a step run simulates 450 ns (45 s at tt with the machine lightly loaded).
 
-**Static levels.** With 150 ns levels judged over their last 80 ns, the last hand-off at ss_hot came 56 ns after a step (5 mA level, `signoff sim ... static --corner ss_hot` on the first cut), 14 ns before its window opened. The levels are 170 ns, so a hand-off may come up to 90 ns after its step.
+**Static levels.** With 150 ns levels judged over their last 80 ns, the last hand-off at ss_hot came 56 ns after a step (5 mA level, `signoff sim ... static --corner ss_hot` on the first cut), 14 ns before its window opened. The levels are 170 ns, so a hand-off may come up to 90 ns after its step, and the bench prints the latest one as static.handoff_ns (the late hand-off at ss_hot is under Digital loop).
+
+**Controller current at the top of the analog range.** The iq bench first read the controller at 0.1 mA and at 10 mA only, where the analog loop carries little, and missed the peak. With a load ramped slowly to 6 mA at tt, the array stayed empty, the analog loop carried it all, and the controller drew 409.1 uA (design review E1). A ramp to a fixed load either stops short of the top or passes it, and once a unit is on the reading falls by about 16 uA (F4). The bench now ramps the load quickly to 4 mA and then at 5 uA/ns to 8 mA, finds the low comparator's first up decision, and averages the controller current over the 5 cycles before it. That phase fails when a unit is on or when vreg sits more than 2 mV above vthl, since either means the ramp did not reach the top. Before the limit resistor (Analog loop) the top phase read 417.8 uA at 6.51 mA on the schematic at tt, against 340.7 uA at 0.1 mA (`signoff sim` of the iq bench with `--schematic --corner tt` on a copy of the tree, design time). The run simulates 1.5 us and took 246 to 278 s of CPU at tt on the extracted core with the drawn comparator.
 
 **Probing inside a drawn block.** Once power_array had its layout key, the polarity bench's probe v(xdut.xarray.xu0.gate) gave "no such vector", because signoff renames the probes of a drawn cell only where the deck places that cell itself. The bench probes the extracted net name, xu0_gate, and the row stands in signoff/pending as a tool limitation.
 

@@ -54,24 +54,43 @@ Magic extracts each finger as its own transistor, so its netlist holds 223 MOS a
 
 ## Comparator
 
-The comparator is drawn by `layout/comparator.tcl`, 65.6 um by 30.1 um. It is DRC and LVS clean, and its extracted netlist meets the trip rows but not the decision time (design notes, Comparator), so signoff/alnsmc.toml still simulates the comparator's schematic. `make extracted` builds its merged netlist for signoff/comparator.toml. From left to right the cell holds the resistor array, the preamplifier pair and the core, which is mirror-symmetric about a vertical axis at x = 52.0 um.
+The comparator is drawn by `layout/comparator.tcl`, 65.6 um by 30.1 um. It is DRC and LVS clean, and signoff/alnsmc.toml simulates its extracted netlist (`make extracted` builds the merged netlist for both configurations). From left to right the cell holds the resistor array, the preamplifier pair and the core, which is mirror-symmetric about a vertical axis at x = 52.0 um.
 
-- Resistors. The load resistors are drawn as two 16 um halves each (0.5 um wide rppd, 'bar 0'), in one row at 0.98 um pitch in the order D A B B A D. The A halves meet at the bottom on metal2 and the B halves on metal1, and the dummies are shorted along their length on metal1 and tied to vin, so LVS drops them. The tail resistor is two 13.5 um halves beside them, vss at the bottom of the first and ptail at the bottom of the second. The schematic has the same halves. Every resistor pad gets a metal1 pad of our own, since the generator's pads without vias are under the minimum area.
-- Preamplifier pair. Twelve two-finger units of 5 um at 0.5 um, abutted on shared ptail columns in the order ABBA ABBA ABBA, with a two-finger dummy at each end whose every terminal is on vss. As in the analog loop's OTA pair, A units (xpa, gate inp) have their gate strip on top and B units (xpb, gate inn) at the bottom. The pair's drains and the loads meet on the an and ap tracks (metal3), which run on to the core at equal length.
-- Core. One half (the cell `comparator_half`) holds the input device (four 2 um fingers, tail dp tail dp tail), the latch NMOS (two 1 um fingers, dp on dp) and, above them, the latch PMOS (two 0.5 um fingers, vin on vin) and the two precharge switches, all next to the axis, and farther out the isolating inverter, the output latch and the keeper of that side. The script draws it about x = 0 and places it twice, the second copy mirrored, so the left half carries dp, on and onb and the right half dn, op and opb with exactly the same wiring.
+- Resistors. The load resistors are drawn as two 20 um halves each (0.5 um wide rppd, 'bar 0'), in one row at 0.98 um pitch in the order D A B B A D. The A halves meet at the bottom on metal2 and the B halves on metal1, and the dummies are shorted along their length on metal1 and tied to vin, so LVS drops them. The tail resistor is two 22 um halves beside them, vss at the bottom of the first and ptail at the bottom of the second. The schematic has the same halves. Every resistor pad gets a metal1 pad of our own, since the generator's pads without vias are under the minimum area.
+- Preamplifier pair. Twelve two-finger units of 5 um at 0.5 um, abutted on shared ptail columns in the order ABBA ABBA ABBA, with a two-finger dummy at each end whose every terminal is on vss. As in the analog loop's OTA pair, A units (xpa, gate inp) have their gate strip on top and B units (xpb, gate inn) at the bottom. The pair's drains and the loads meet on the an and ap tracks (metal3, 1.6 um apart), which run on to the core at equal length.
+- Core. One half (the cell `comparator_half`) is drawn about x = 0 and placed twice, the second copy mirrored, so the left half carries dp, on and onb and the right half dn, op and opb with exactly the same wiring. It has four rows:
+
+| Row | y origin (um) | Devices of one half, from the axis out |
+|---|---|---|
+| NMOS | 4.4 | latch NMOS (two 1.5 um fingers, dp on dp), input device (four 2 um fingers) |
+| PMOS | 8.9 | latch PMOS (two 1.25 um fingers, vin on vin), precharge of on, precharge of dp |
+| output PMOS | 11.95 | xset (two 1.25 um fingers, vin out vin), inverter PMOS, keeper PMOS |
+| output NMOS | 16.68 | xsetb (two 0.75 um fingers, vss outb vss), inverter NMOS, keeper NMOS |
+
+Both PMOS rows share one n-well, with the n-tap strip between them, fed from the vin bus by two metal2 columns at x = 52.0 +- 6.4. A p-tap strip above the output NMOS row is tied to the vss bus by metal4 columns at x = 52.0 +- 5.55. Each output PMOS stands over the NMOS that shares its columns, so every drain reaches the channel between the two rows on one column. The channel holds five metal3 tracks, 0.2 um wide at 0.45 um pitch: out (here the left half's own output), onb, the out bar, the outb bar and outb.
+
+The wiring of on, op, out and outb sets the decision time (design notes, Comparator), so the long runs of those nets leave metal2:
+
+| Net | Run | Layer |
+|---|---|---|
+| on (op) | from the latch NMOS drain past the latch PMOS drain to the gate bar of the output PMOS row | metal4, x = 52.0 -+ 1.82 |
+| on (op) | to the precharge | metal3 strap |
+| on (op) | gate bar of xset and the inverter PMOS, and on to the inverter NMOS gate | metal1 |
+| outb (out) | from the keeper PMOS gate to the keeper NMOS drain, through the channel | metal4, x = 52.0 -+ 3.77 |
 
 Only a few shapes are drawn on the axis in the top cell:
 
 | Item | Layer | Place |
 |---|---|---|
-| tail switch, two 1.5 um fingers with tail in the middle | device | x 51.34 to 52.66, bottom row |
+| tail switch, two 3.5 um fingers with tail in the middle | device | x 51.34 to 52.66, NMOS row |
 | tail strap joining it to both input devices | metal1 | y 4.0 to 4.26 |
 | clk from the tail gate to the precharge bar, then to the top edge | metal2, metal4 | x = 52.0 |
-| op bar, right drains to left latch gates | metal3 | y 6.9 to 7.1, x 50.6 to 53.97 |
-| on bar, left drains to right latch gates | metal3 | y 7.55 to 7.75, x 50.03 to 53.4 |
-| out and outb bars, fed from both halves at x = 52.0 +- 12.4 and +- 13.4 | metal3 | y 13.5 to 13.7 and 16.1 to 16.3 |
+| on bar, left drains to right latch gates | metal3 | y 7.25, x 50.03 to 53.4 |
+| op bar, right drains to left latch gates | metal3 | y 7.9, x 50.6 to 53.97 |
+| out bar, left xset drain to the right keeper column | metal3 | y 15.18, x 50.81 to 55.97 |
+| outb bar, right xset drain to the left keeper column | metal3 | y 15.63, x 48.03 to 53.19 |
 
-The two latch bars are mirror images of each other apart from their height, and the out and outb bars are each as long on both sides of the axis, so each couples alike to on and op. The out and outb bars are 2.4 um apart, because the two swing in opposite directions and 8 fF between them, with the bars 0.7 um apart centre to centre, slowed every decision by 37 ps at ss_hot. Inside a half every NMOS terminal of the output stage rises on metal2 to its metal3 track and every PMOS terminal falls on metal4, as in the first draft of the cell, while dp, on and the latch gates are joined by short metal1 and metal2 wires beside the devices. The input gates rise on metal4 at x = 52.0 +- 4.4 to the an and ap tracks.
+The latch bars and the output bars are mirror images of each other apart from their height, which differs by 0.65 um and 0.45 um. Exact symmetry is not possible there, because both nets of a pair cross the axis. The upper latch bar sits nearer the tail's clk contact, and the extraction gives it about 0.01 fF more of clk than the lower one. With on on the upper bar the comparator tripped about 0.3 mV late at ff_hot, so op takes the upper bar, where that coupling offsets the rest of the imbalance. The input gates rise on metal4 at x = 52.0 +- 4.4 to the an and ap tracks.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -80,7 +99,7 @@ The two latch bars are mirror images of each other apart from their height, and 
 | inp | metal3 | track at y 11.6 um, left edge |
 | inn | metal3 | track at y 12.4 um, left edge |
 | clk | metal4 | x 51.9 to 52.1 um, top edge |
-| out | metal3 | bar at y 13.5 to 13.7 um, right edge |
+| out | metal3 | out bar at y 15.18 um, x 50.81 to 51.21 um |
 
 As in the analog loop, Magic writes no EXTBlock for rppd, so the script writes the resistors to GDS, adds EXTBlock over their salicide block with KLayout and reads them back read-only as the cell `comparator_rppd`, which is placed after the flatten and must sit beside `comparator.mag`. The load halves take their lengths from load_a and load_b, which the planted fault preamplifier_load changes together with the schematic.
 
