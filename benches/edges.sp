@@ -9,12 +9,14 @@ Dead-zone edges: trip points, threshold kickback and decision time of both compa
 .param vdd=1.2 vref=0.9 dz=0.025 fclk=500e6
 .param tper={1/fclk}
 
-* Ramp: three clocks to settle, then 16 mV in 80 ns (0.4 mV a clock, so a trip
-* point is known to 0.2 mV). The span holds every trip within 8 mV of its
-* threshold, and the widest of the 30 samples lies 6.8 mV off.
-.param span=8m tstart=6n tramp=80n tstop={tstart+tramp}
-.param lowfrom={vref-dz+span} lowto={vref-dz-span}
-.param highfrom={vref+dz-span} highto={vref+dz+span}
+* Ramp: three clocks to settle, then 32 mV in 80 ns. The middle 16 mV, within
+* 8 mV of the threshold, take 64 ns (0.5 mV a clock, so a trip point there is
+* known to 0.25 mV), and the 8 mV beyond each end take 8 ns (2 mV a clock, to
+* 1 mV). The ramp holds every trip within 16 mV of its threshold, beyond the
+* rows' 15 mV: at ff_hot one of the 30 samples lies 8.2 mV off.
+.param span=8m outer=16m tstart=6n tramp=80n tout=8n tstop={tstart+tramp}
+.param lowfar={vref-dz+outer} lowfrom={vref-dz+span} lowto={vref-dz-span} lowfarto={vref-dz-outer}
+.param highfar={vref+dz-outer} highfrom={vref+dz-span} highto={vref+dz+span} highfarto={vref+dz+outer}
 .param overdrive=0
 
 * supplies, comparators apart from their buffers
@@ -40,12 +42,12 @@ xmimh thh 0 cap_cmim w=81.6u l=81.6u
 * The pulse sources stay at zero until the decision-time run, where they swap
 * vreg across the trip point 0.3 ns after every rising clock edge. The 0.1 Ohm
 * feed settles such a step within 0.5 ns.
-vrl rls rlp pwl(0 {lowfrom} {tstart} {lowfrom} {tstart+tramp} {lowto})
+vrl rls rlp pwl(0 {lowfar} {tstart} {lowfar} {tstart+tout} {lowfrom} {tstart+tramp-tout} {lowto} {tstart+tramp} {lowfarto})
 vrlp rlp 0 pulse(0 {-2*overdrive} {1.5*tper+0.3n} 50p 50p {tper-50p} {2*tper})
 rrl rls rl 0.1
 crl rl 0 1n
 
-vrh rhs rhp pwl(0 {highfrom} {tstart} {highfrom} {tstart+tramp} {highto})
+vrh rhs rhp pwl(0 {highfar} {tstart} {highfar} {tstart+tout} {highfrom} {tstart+tramp-tout} {highto} {tstart+tramp} {highfarto})
 vrhp rhp 0 pulse(0 {2*overdrive} {1.5*tper+0.3n} 50p 50p {tper-50p} {2*tper})
 rrh rhs rh 0.1
 crh rh 0 1n
@@ -107,7 +109,7 @@ print low_error_mv high_error_mv low_kick_mv high_kick_mv current_ua
 * Decision time. A second, short run puts vreg 1.2 mV past this sample's own
 * trip point, on alternate sides at alternate clocks, so that every decision
 * from the third rising edge on flips both outputs. The 1.2 mV covers the
-* 0.2 mV uncertainty of the trip found above. Each decision is timed from the
+* 0.25 mV uncertainty of a trip found above within 8 mV of its threshold. Each decision is timed from the
 * clock pin's half-supply crossing to the buffer output's, and the worst of
 * four decisions of both comparators is printed. Every time is preset out of
 * range before its measure, so that a missing crossing, of the clock or of an
@@ -116,10 +118,15 @@ let lowstart = lowtrip + 1.2e-3 + 4e-3
 let lowhold = lowtrip + 1.2e-3
 let highstart = hightrip - 1.2e-3 - 4e-3
 let highhold = hightrip - 1.2e-3
+alterparam lowfar = $&lowstart
 alterparam lowfrom = $&lowstart
 alterparam lowto = $&lowhold
+alterparam lowfarto = $&lowhold
+alterparam highfar = $&highstart
 alterparam highfrom = $&highstart
 alterparam highto = $&highhold
+alterparam highfarto = $&highhold
+alterparam tout = 0.02n
 alterparam overdrive = 1.2e-3
 alterparam tstart = 2n
 alterparam tramp = 0.1n

@@ -214,9 +214,9 @@ Review of the drawn core
 ------------------------
 
 D1 to D3 came from reading the CI run of the drawn core with its netlists and the regulator under
-mismatch. M3 came from a reading of the revised plan for the light-load end. The other findings of those
-two reviews (D4 to D9, M1, M2, M4 and M5) concern the register's timing, rows of our own, the documents
-and the coarse-fine mode, and are not built yet.
+mismatch. M3 came from a reading of the revised plan for the light-load end. D4 and M5 concern the
+register's timing and are covered in the next section with F1, which corrects M5. D5 to D9 (rows of our
+own, vref and the documents), M1, M2 and M4 (the coarse-fine mode) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +266,120 @@ and the coarse-fine mode, and are not built yet.
      - serious
      - The sink was not built. The steered pull-up of D1 acts on the pass gate instead.
      - Row light_load, as for D1.
+
+Review of the drawn comparator and the restated budgets
+-------------------------------------------------------
+
+E1 to E5 came from reading the netlists, the extracted wiring and the CI run after the light-load end
+and the drawn comparator, with block benches and scratch copies of the top-level benches at single
+corners. F1 to F5 came from a reading of the restated current and timing budgets, checked against the
+flow's slacks and the design notes. D4 and M5 are the earlier findings on the register's timing that F1
+completes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - ss_hot, a decision at 0.1 to 0.6 mV of overdrive resolves 0.56 to 0.65 ns after the rising edge.
+       d_cosim took up and down until the falling edge at 1 ns, while the routed register needs them by
+       0.527 ns, so the simulation moved a unit that silicon moves a cycle later.
+     - serious
+     - The wrapper takes each decision twice (F1).
+     - As F1. The step, ripple, static and polarity benches were rerun with the split bridges at tt and
+       ss_hot (doc/design_notes.md, digital loop). At 0.1 mV of overdrive at ss_hot the drawn comparator
+       decides one clock late; at 0.15 mV it reaches the register pin in 0.51 ns.
+   * - M5
+     - ss_hot, a withdrawal 0.53 to 0.9 ns after the rising edge. With the same delay on every copy of up
+       and down the simulated clock gate saw the withdrawal too late and repeated the move.
+     - serious
+     - Corrected by F1: the gate's copies are delayed as well, to the gate's own deadline.
+     - As F1.
+   * - F1
+     - ss_hot, 5 mA, a withdrawal at 0.1 to 1.7 mV of overdrive reaches the pin at 0.65 to 0.84 ns. The
+       routed clock gate needs its enable by 0.565 ns, so silicon lets the gated clock fall on the old
+       decision and adds a unit, which an undelayed gate copy hides.
+     - serious
+     - rtl/register_cosim.sv puts a clock gate on delayed copies in front of the unchanged register, and
+       circuits/register.spice feeds the gate's copies through 0.456 ns bridges and the next-state
+       copies through 0.493 ns bridges, 0.436 and 0.473 ns beyond the clock bridge. The flow bench
+       prints the routed register's deadlines (0.5649 ns at the gate, 0.5273 ns at the flip-flops) and
+       the wrapper's.
+     - tests/test_register_timing.py runs the wrapper in ngspice, and three joined variants (both copies
+       at either delay, the gate's copies undelayed) each end with another unit count. Row
+       register_deadline (flow.deadline_margin_ns at least 0).
+   * - E1
+     - tt, the load ramped slowly to 6 mA: the array stays empty and the controller draws 409.1 uA,
+       while the iq bench read only 0.1 and 10 mA.
+     - serious
+     - The iq bench ramps into the top of the analog range and reads the cycles before the first up
+       decision. Thirteen levers on the analog loop were compared (doc/design_notes.md, analog loop).
+       None keeps every row, so no lever was taken, and the row stands in signoff/pending.
+     - Row controller_current, the largest of the iq bench's three phases: 414.6 uA at the top (6.53 mA,
+       tt, design time, extracted core with the drawn comparator), missed and pending.
+   * - F4
+     - tt, the new iq phase: a ramp to a fixed load stops short of the top or passes it, and once a unit
+       is on the reading falls by about 16 uA.
+     - serious
+     - The top phase ends one clock before the first up decision and fails when a unit is on, when vreg
+       sits more than 2 mV above vthl or when the decision falls outside the slow ramp.
+     - tests/test_measure.py: a known answer, the largest phase in both orders, a unit on, a ramp that
+       stops short, a load that jumps past the top, up stuck high and missing columns.
+   * - F3
+     - The preamplifier tails are the only current lever that spares the loop's rows, and a smaller OTA
+       tail takes the margin at the cold crossings from 46.4 to 38 to 44 degrees, which CI did not run.
+     - serious
+     - signoff/crossings.toml holds the loop's margin at ss, 1.32 V, 0 C and at ff with worst-case
+       passives, 1.32 V, 0 C, and CI runs it. The comparator was repaired first: its preamplifier tail
+       went from 41 to 26 uA to pay for the larger latch.
+     - Rows phase_margin_ss_high_cold and phase_margin_ff_wcs (min 45 degrees): 46.43 and 49.15 degrees
+       (design time).
+   * - E2
+     - ss_hot, the drawn comparator with sg13g2_buf_4 and 31 fF: the register pin is reached 0.676 ns
+       after the rising edge at 1.2 mV (0.723 ns over 30 samples), against 0.527 ns, and decision_alone
+       was read before the buffer.
+     - serious
+     - decision_alone is read at the buffer's output against 0.5 ns. The output latch moved next to the
+       axis, with out and outb on short bars (about 5.6 fF of wiring each and 1.3 fF between them, from
+       10 fF and 4.5 fF), on and op on metal4 columns, a stronger latch and output latch, and a longer
+       preamplifier tail. The top level simulates the drawn comparator.
+     - Row decision_alone in signoff/comparator.toml, 0.446 ns at worst (ss_cold). decision_time on the
+       drawn comparator at the top level, 0.463 ns at worst over 30 samples at five corners (design time).
+   * - F2
+     - A fallback that put a slow drawn comparator at the top level with the SDC still at 0.5 ns would
+       leave flow_setup passing against an arrival the project's own record contradicts.
+     - serious
+     - No fallback was needed: the drawn comparator meets 0.5 ns before it moved to the top level, and the
+       SDC keeps its 0.5 ns input delay.
+     - decision_time on the drawn comparator; flow rows.
+   * - E3
+     - ff_hot, the analog loop alone with vreg forced to vthl: the transistors' current reaches 10 % of its
+       swing at 2.30 ns, the model's single ramp at 0.64 ns, and the ramp also slows a step from mid-load.
+     - serious
+     - The model carries the pass gate as a state that slews on the sinks less a decaying pull-up, fitted
+       at each corner from transients of the analog loop alone from light load and from mid-load
+       (doc/model.md).
+     - The model bench prints the slew fit against the transistors' transient; model_recovery.
+   * - F5
+     - ss_hot, a 3 to 10 mA step as a second comparison could pass or fail on how the hand-off settled.
+     - serious
+     - The second comparison starts the model from the transistors' state one clock before each step, on
+       a step down that empties the array and a step up from it.
+     - Row model_second (model.second_error_pct, at most 15 % at tt, ss_hot and ff_hot).
+   * - E4
+     - 0.04 mA, the extracted loop: the follower keeps 26 to 38 % of the fixed sink, not the eighth that
+       the pull-up's comment stated.
+     - minor
+     - The comment on xm10 and the design notes give the measured shares: the pull-up supplies 67 to 78 %
+       and the follower keeps 27 to 42 %.
+     - Operating points of the loop bench at the five corners and four crossings (design time).
+   * - E5
+     - The records of `make step-down` and `make step-mismatch` dated from before the steered pull-up.
+     - minor
+     - Both targets were rerun on the steered loop with the drawn comparator and the split bridges.
+     - doc/step_down.md and doc/step_mismatch.md.

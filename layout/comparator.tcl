@@ -135,15 +135,16 @@ load comparator_draw
 snap internal
 units microns
 
-# Preamplifier pair: twelve two-finger units of 5 um, common-centroid ABBA ABBA ABBA, with a dummy
+# Preamplifier pair: twelve two-finger units of 2.5 um, common-centroid ABBA ABBA ABBA, with a dummy
 # at each end whose every terminal is on vss
 set x_pair 14.0
-set pair_end [pair $x_pair 5 0.5 ABBAABBAABBA ptail an ap $y_nmos]
-ngate [expr {$x_pair + 0.15}] [expr {$y_nmos + 5.4}] [expr {$x_pair - 0.5}] inp
+set pair_w 2.5
+set pair_end [pair $x_pair $pair_w 0.5 ABBAABBAABBA ptail an ap $y_nmos]
+ngate [expr {$x_pair + 0.15}] [expr {$y_nmos + $pair_w + 0.4}] [expr {$x_pair - 0.5}] inp
 ngate [expr {$pair_end}] [expr {$y_nmos - 0.04}] [expr {$pair_end + 0.65}] inn
 foreach x [list [expr {$x_pair - 3.06}] [expr {$pair_end + 1.15}]] {
-    device sg13_lv_nmos dummy_[expr {int($x)}] $x $y_nmos w 5 l 0.5 nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0
-    pbox $x [expr {$y_nmos + 4.9}] [expr {$x + 2.06}] [expr {$y_nmos + 5.48}] m1
+    device sg13_lv_nmos dummy_[expr {int($x)}] $x $y_nmos w $pair_w l 0.5 nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0
+    pbox $x [expr {$y_nmos + $pair_w - 0.1}] [expr {$x + 2.06}] [expr {$y_nmos + $pair_w + 0.48}] m1
     foreach dx {0.15 1.03 1.91} {
         cut [expr {$x + $dx}] [expr {$y_nmos + 0.5}] via1
         to_vss [expr {$x + $dx}] [expr {$y_nmos + 0.65}]

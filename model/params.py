@@ -61,11 +61,14 @@ def _check_nested(value, depth, name):
 SCALARS = [
     ("vdd",), ("vref",), ("dz",), ("fclk",),
     ("load", "capacitance"), ("load", "esr"),
-    ("loop", "full_ma"), ("slew", "rise_ns"), ("slew", "swing_ma"),
+    ("loop", "full_ma"),
+    ("gate", "ceiling"), ("gate", "mid_vreg"), ("gate", "capacitance"), ("gate", "pull_up"), ("gate", "decay"),
+    ("gate", "coupling"), ("gate", "top_vreg"), ("gate", "top_capacitance"), ("gate", "top_pull"),
     ("comparator", "low_offset_mv"), ("comparator", "high_offset_mv"),
     ("comparator", "low_kick_mv"), ("comparator", "high_kick_mv"),
-    ("comparator", "noise_uv"),
+    ("comparator", "noise_uv"), ("comparator", "preamp_pole_hz"), ("comparator", "preamp_lag_ns"),
     ("delay", "register_ps"), ("delay", "current_on_ps"), ("delay", "current_off_ps"),
+    ("delay", "gate_rise_ps"), ("delay", "gate_fall_ps"), ("delay", "data_rise_ps"), ("delay", "data_fall_ps"),
 ] + [("loop", point, key) for point in ("light", "full") for key in ("load", "vreg", "dc_db", "fu_hz", "pm_deg")]
 
 
@@ -83,6 +86,17 @@ def check(data):
             raise ParameterError(f"array.units holds {len(per_supply)} units at a supply, not 16")
         if any(len(row) != len(grid) for row in per_supply) or len(leak) != len(grid):
             raise ParameterError("array tables and array.vreg differ in length")
+    gates = numbers(data, "gate", "gate")
+    if len(numbers(data, "gate", "sink")) != len(gates):
+        raise ParameterError("gate.sink and gate.gate differ in length")
+    table = numbers(data, "gate", "current", depth=2)
+    if len(table) != len(numbers(data, "gate", "vreg")) or any(len(row) != len(gates) for row in table):
+        raise ParameterError("gate.current needs a row for each of gate.vreg, each as long as gate.gate")
+    overdrives = numbers(data, "decision", "overdrive_mv")
+    for side in ("low", "high"):
+        for direction in ("rise_ns", "fall_ns"):
+            if len(numbers(data, "decision", side, direction)) != len(overdrives):
+                raise ParameterError(f"decision.{side}.{direction} and decision.overdrive_mv differ in length")
     line_grid = numbers(data, "loadline", "vreg")
     if len(numbers(data, "loadline", "current")) != len(line_grid):
         raise ParameterError("loadline.current and loadline.vreg differ in length")

@@ -31,6 +31,7 @@ class Regulator:
         self.array = PowerArray.from_params(data)
         self.analog = AnalogLoop.from_params(data, self.array)
         self.low, self.high = comparator.pair(data, self.half_width, low_offset, high_offset)
+        self.deadlines = comparator.deadlines(data)
         if not noise:
             self.low.noise = self.high.noise = 0.0
         self.loop_offset = np.zeros(lanes) if loop_offset is None else np.asarray(loop_offset, float)
@@ -41,6 +42,10 @@ class Regulator:
         self.shift_off = int(round((delay_off - EDGE) / self.dt))
         if max(self.shift_on, self.shift_off) >= 2 * substeps:
             raise ValueError("a unit changes more than one clock period after the falling edge")
+        # the comparators see vreg through one pole with the preamplifier's delay to a ramp
+        self.preamp_lag = data["comparator"]["preamp_lag_ns"] * 1e-9
+        if self.preamp_lag <= 0:
+            raise ValueError("the preamplifier's delay must be positive")
         self.random = np.random.default_rng(seed)
         self.frozen_analog = frozen_analog
 
@@ -56,12 +61,23 @@ class Regulator:
             low, high = np.where(surplus, middle, low), np.where(surplus, high, middle)
         return (low + high) / 2
 
-    def run(self, load, stop, release=0.0, mark=None, record=False, quiet=20e-9, count=0):
+    def sensed_for(self, analog):
+        """The sensed voltage u at which the analog loop's load line supplies `analog`.
+
+        At rest (u = vreg) the loop then supplies exactly that current. A bisection on the whole
+        target would not do, since above the light load the load line falls more slowly than the
+        output conductance rises, and the target no longer falls with u.
+        """
+        return np.interp(analog, self.analog.line[::-1], self.analog.grid[::-1]) + self.loop_offset
+
+    def run(self, load, stop, release=0.0, mark=None, record=False, quiet=20e-9, count=0, state=None):
         """Run to `stop` from rest at load(start), the register holding `count`; rst_n released at `release`.
 
         load(t) gives the load current of every lane. After `mark` the lowest vreg, the last sample
         outside the dead-zone, the last array move and the number of moves are kept for each lane, and
         the moves in the `quiet` time before `mark` are counted to show whether the lane had settled.
+        A `state` (vreg, units and analog current, as taken from a transistor run) replaces the rest:
+        the sensed voltage is placed where the load line supplies that current, and the gate follows.
         """
         lanes, dt = self.lanes, self.dt
         start = EDGE
@@ -70,16 +86,24 @@ class Regulator:
         low_edge, high_edge = self.vref - self.half_width, self.vref + self.half_width
 
         # state
-        vreg = self.settled_vreg(load(start))
+        if state is None:
+            vreg = self.settled_vreg(load(start))
+            sensed = vreg.copy()
+        else:
+            vreg = np.full(lanes, state.vreg)
+            sensed = np.full(lanes, self.sensed_for(state.analog))
+            count = state.units
         stored = vreg.copy()
-        sensed = vreg.copy()
+        seen = vreg.copy()
+        lag = 1 - math.exp(-dt / self.preamp_lag)
         register = ThermometerRegister(lanes)
         register.count[:] = count
         count = register.count.copy()
         resting = self.analog.current(vreg - self.loop_offset, sensed - self.loop_offset)
         analog = resting.copy()
-        up = np.zeros(lanes, bool)
-        down = np.zeros(lanes, bool)
+        gate = self.analog.gate.rest(resting, vreg, sensed - self.loop_offset, lanes)
+        outputs = comparator.Output(self.low.settled(vreg)), comparator.Output(self.high.settled(vreg))
+        up = down = up_gate = down_gate = np.zeros(lanes, bool)
         pending = count.copy()
 
         # results
@@ -92,6 +116,7 @@ class Regulator:
             times = start + dt * np.arange(steps)
             trace = np.empty((steps, lanes))
             counts = np.empty((steps, lanes), np.int8)
+            currents = np.empty((steps, lanes))
 
         per_period = 2 * self.substeps
         first_rise = int(round((self.period / 2 + EDGE - start) / dt))
@@ -101,13 +126,15 @@ class Regulator:
             # clock events: decide at the rising edge, shift at the falling edge
             phase = (index - first_rise) % per_period if index >= first_rise else -1
             if phase == 0:
-                up = self.low.decide(vreg, self.random)
-                down = self.high.decide(vreg, self.random)
+                up_gate, up = outputs[0].take(*self.low.edge(seen, self.random), self.deadlines, self.period / 2)
+                down_gate, down = outputs[1].take(*self.high.edge(seen, self.random), self.deadlines, self.period / 2)
             elif phase == self.substeps:
                 if time < release:
                     register.reset()
                 else:
-                    register.shift(up, down)
+                    # the falling edge passes the clock gate only if its copies asked for a move
+                    enabled = up_gate | down_gate
+                    register.shift(up & enabled, down & enabled)
                 pending = register.count.copy()
             if index >= first_rise + self.substeps:
                 if phase == (self.substeps + self.shift_on) % per_period:
@@ -120,16 +147,19 @@ class Regulator:
             if self.frozen_analog:
                 analog = resting
             else:
-                analog = self.analog.limit(analog, self.analog.current(vreg - offset, sensed - offset), dt)
+                target = self.analog.current(vreg - offset, sensed - offset)
+                gate, analog = self.analog.gate.step(gate, target, vreg, sensed - offset, dt)
             supplied = self.array.current(count, vreg) + analog
             net = supplied - load(time)
             sensed = self.analog.follow(vreg - offset, sensed - offset, dt) + offset
             stored = stored + net * dt / self.capacitance
             vreg = stored + net * self.esr
+            seen = seen + (vreg - seen) * lag
 
             if record:
                 trace[index] = vreg
                 counts[index] = count
+                currents[index] = analog
             if mark - quiet <= time < mark and index:
                 early_moves += count != previous
             if time >= mark:
@@ -145,7 +175,7 @@ class Regulator:
         result = {"lowest": lowest, "last_outside": last_outside, "last_move": last_move, "moves": moves, "early_moves": early_moves,
                   "final_vreg": vreg, "final_count": count, "mark": mark, "dt": dt}
         if record:
-            result.update(time=times, vreg=trace, count=counts)
+            result.update(time=times, vreg=trace, count=counts, analog=currents)
         return result
 
 
@@ -166,4 +196,5 @@ def table(result, vdd, lane=0):
     columns = {"time": result["time"].tolist(), "v(vreg)": result["vreg"][:, lane].tolist()}
     for bit in range(16):
         columns[f"v(xdut.on{bit})"] = np.where(counts > bit, vdd, 0.0).tolist()
+    columns["i(v.xdut.vanalog)"] = result["analog"][:, lane].tolist()
     return columns

@@ -270,11 +270,13 @@ The top-level benches before and after the split (`signoff sim signoff/alnsmc.to
 
 **The comparator's lag and the step at ff_hot.** Since the steered pull-up (commit 7e8a4aa) the transistors' step at ff_hot adds a fifth unit on a decision 2.3 mV above the low comparator's trip, and recovers in 30.2 ns, not 12.2 ns (the same 30.18 ns with the register's single bridge and with the split bridges). The comparator sees a moving vreg through its preamplifier, whose pole (380 MHz at ff_hot, from the noise deck's AC run) lags 0.42 ns, and ten ramps across the clock phase put the transistors' lag between 0.32 and 0.52 ns. The model now decides on vreg behind that pole, which brought the last entry of the second comparison within 1.9 to 4.5 % at ss_hot and ff_hot. The step at ff_hot is still missed (59.2 %, model_recovery): the model's slew ends about 0.15 ns early, vreg is 1.6 mV higher at 63 ns, and it keeps four units. A floor under the gate at the load line's gate at 0.85 or 0.86 V, and a longer lag, were tried on that step: the floor changed nothing, and a lag of 0.63 ns took the fifth unit but left the array cycling for 389 ns. The ramp passed there only because it drooped 0.8 mV deeper than the transistors (`signoff sim signoff/alnsmc.toml model` at the five corners into build/work/model5, and scratch scripts on its parameters, design time). That decision sits within half a millivolt of the trip in the transistors themselves. Replayed into the comparator with its threshold feed, buf_4 and 31 fF, the transistors' own vreg from 48 to 68 ns gives up at 63.0 ns, and the same waveform 0.5 mV higher does not (scratch deck on a metered copy of the step at ff_hot, design time). Taken through the model's lag and trip, the transistors' vreg lies 0.13 mV below the trip at that edge and the model's 1.24 mV above it. Forced along the transistors' vreg, the model's analog loop delivers 1.8 pC more than theirs by 63 ns, 0.9 pC at the end of the slew (55.5 to 58.5 ns) and 0.9 pC in the 5 ns after it, where the transistors stay 0.1 to 0.3 mA below their own load line. A model within 1 mV of the transistors cannot place such a decision, so the figure at ff_hot was met or missed by chance (59.2 % here, 0.75 % with the ramp).
 
-**The second comparison's recovery.** The last entry into the dead-zone after the step up is set by the last unit that comes off at vthh after the array's overshoot, a decision within a millivolt of the trip, and the model's and the transistors' differed by 20 ns (24 and 31 % at ss_hot and ff_hot before the lag above, 46 % at tt after it). The row judges the overshoot, the droop and the return through vthl, and prints the last entry beside them.
+**The second comparison's recovery.** The last entry into the dead-zone after the step up is set by the last unit that comes off at vthh after the array's overshoot, a decision within a millivolt of the trip, and the model's and the transistors' differed by 20 ns (24 and 31 % at ss_hot and ff_hot before the lag above, 46 % at tt after it). The row judges the overshoot, the droop and the return through vthl, and prints the last entry beside them. On the drawn comparator the last entry missed by 37.8, 0.2 and 56.8 % at tt, ss_hot and ff_hot, while the judged figures stayed within 11.5 % (build/work/model_final, design time).
 
-**The register's deadlines in the model.** Once the register took up and down through split bridges, a decision that reaches its pin after 0.527 ns misses the flip-flops and one after 0.564 ns misses the clock gate, and the register then takes the value that the comparator's output held from the clock before. The model still took every decision at the falling edge. It now times each decision from the comparator's own decision time against overdrive at the corner (a decision deck with buf_4 and 31 fF, 0.5 to 50 mV past the trip) and lets a late swap miss each deadline as the routed register does (doc/model.md, comparators). On the schematic comparator the pin was reached within 0.17 to 0.28 ns at ff_hot and within 0.30 to 0.53 ns at ss_hot, so the deadlines changed nothing at ff_hot. At ss_hot they cost the model its match on the earlier tree: a noisy up decision 0.38 mV from the trip at 83 ns came too late to withdraw, the model added a fifteenth unit as the transistors did, and its slow return from the gate's ceiling then took vreg below vthl at 129 ns (recovery 81.2 ns against 59.2 ns, 37 %, on the parameters of build/work/model_all with the decision deck run at ss_hot, design time). The last cause is the same one that makes the second comparison droop too deep.
+**The register's deadlines in the model.** Once the register took up and down through split bridges, a decision that reaches its pin after 0.527 ns misses the flip-flops and one after 0.564 ns misses the clock gate, and the register then takes the value that the comparator's output held from the clock before. The model still took every decision at the falling edge. It now times each decision from the comparator's own decision time against overdrive at the corner (a decision deck with buf_4 and 31 fF, 0.5 to 50 mV past the trip) and lets a late swap miss each deadline as the routed register does (doc/model.md, comparators). On the schematic comparator the pin was reached within 0.17 to 0.28 ns at ff_hot and within 0.30 to 0.53 ns at ss_hot, so the deadlines changed nothing at ff_hot. At ss_hot they cost the model its match on the earlier tree: a noisy up decision 0.38 mV from the trip at 83 ns came too late to withdraw, the model added a fifteenth unit as the transistors did, and its slow return from the gate's ceiling then took vreg below vthl at 129 ns (recovery 81.2 ns against 59.2 ns, 37 %, on the parameters of build/work/model_all with the decision deck run at ss_hot, design time). The last cause is the same one that makes the second comparison droop too deep. On the drawn comparator only swaps within 0.3 mV of the trip come too late, at ss_hot and ss_cold (build/work/model_final).
 
-**The loop's pole on the gate.** At both AC points the fitted output conductance g equals the pass table's own conductance at the operating gate within 0.5 %, so moving the pole from the sensed voltage onto the gate, with the follower's exponential approach merging into the sink's slew, keeps the small-signal loop. It was tried as a cure for the slow return from the ceiling. Refitted at ff_hot it followed the light step worse (misfit 3.3 % against 0.8 %, 90 % of the swing at 7.2 ns against 5.85 ns) with the pull-up driven to the edge of its range, and the step ended outside the window (scratch script on the parameters of build/work/model_all, design time). At full load the fitted pole (113 MHz at ff_hot) is far below the follower's own, so it belongs to the OTA output. A second form kept the sensed voltage behind the full-load pole and gave the gate the follower's own pole, set to the light-load pole at the light-load sink (its voltage scale came out at about 38 mV at ss_hot, near n kT/q). On the drawn comparator's tree it fitted the four slew transients within 0.8 to 1.6 % at tt, ss_hot and ff_hot (1.9 to 4.3 % before) and brought the step at ff_hot to 0.26 %, but at ss_cold it missed the mid-load ramp by 7.9 % and the step by 110 %, and it left tt and ss_hot as they were (scratch script on the parameters of build/work/model_final, design time). The sensed voltage keeps its interpolated pole.
+**The loop's pole on the gate.** At both AC points the fitted output conductance g equals the pass table's own conductance at the operating gate within 0.5 %, so moving the pole from the sensed voltage onto the gate, with the follower's exponential approach merging into the sink's slew, keeps the small-signal loop. It was tried as a cure for the slow return from the ceiling. Refitted at ff_hot it followed the light step worse (misfit 3.3 % against 0.8 %, 90 % of the swing at 7.2 ns against 5.85 ns) with the pull-up driven to the edge of its range, and the step ended outside the window (scratch script on the parameters of build/work/model_all, design time). At full load the fitted pole (113 MHz at ff_hot) is far below the follower's own, so it belongs to the OTA output. A second form kept the sensed voltage behind the full-load pole and gave the gate the follower's own pole, set to the light-load pole at the light-load sink (its voltage scale came out at about 38 mV at ss_hot, near n kT/q). On the drawn comparator's tree it fitted the four slew transients within 0.8 to 1.6 % at tt, ss_hot and ff_hot (0.7 to 5.9 % before) and brought the step at ff_hot to 0.26 %, but at ss_cold it missed the mid-load ramp by 7.9 % and the step by 110 %, and it left tt and ss_hot as they were (scratch script on the parameters of build/work/model_final, design time). The sensed voltage keeps its interpolated pole.
+
+**model_recovery on the drawn comparator.** With the drawn comparator at the top level the preamplifier's pole fell to 165 to 214 MHz, the transistors' step at tt grew from 17.7 to 45.2 ns, and model_recovery is missed at tt (55.9 %), ss_hot (35.9 %) and ff_hot, while the droop stays within 0.9 mV at every corner (`signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/model_final -j 2`, design time). At tt the transistors add an eighth unit on a decision 0.16 mV past the trip as the model sees it, where the model lies 1.09 mV past it and keeps seven. At ss_hot and ff_hot the model returns from the gate's ceiling late after the array's overshoot: forced along the transistors' vreg at ss_hot its analog current is 0.2 to 0.8 mA short from 124 to 130 ns, its vreg falls 3.6 mV deeper and two more units come on, and at ff_hot one more unit sets the model cycling between one and five units for the rest of the run. The bench first stopped with an error there, since measure/step.py fails on a run that ends outside the window, and it now gives such a model the whole 400 ns as a lower bound of its recovery (700 %) and prints model_settled = 0. The late return is the one that makes the second comparison droop 5.4 to 7.3 mV too deep. Neither form of the note above cures it at every corner, and it is not yet cured.
 
 ## Benches
 

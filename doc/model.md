@@ -1,18 +1,40 @@
 # Loop model
 
-The Python package `model/` is a behavioural model of alnsmc's two loops. It steps time with the 500 MHz clock, in 20 or 40 sub-steps of each half period, and runs a thousand load steps in a few seconds where the transistors take a minute for one. Every parameter comes from block simulations at one corner, made by the model bench itself on the same netlists as the other benches (the extracted power array and analog loop, the comparator's schematic). The model needs numpy only.
+The Python package `model/` is a behavioural model of alnsmc's two loops. It steps time with the 500 MHz clock, in 20 or 40 sub-steps of each half period, and runs a thousand load steps in about ten seconds where the transistors take a minute for one. Every parameter comes from block simulations at one corner, made by the model bench itself on the same netlists as the other benches (the extracted netlist of every drawn block). The model needs numpy only.
 
 ## Equations
 
-The model's state is the capacitor voltage, the analog loop's sensed voltage u, the register's count and the count that the array has taken up.
+The model's state is the capacitor voltage, vreg as the comparators see it, the value that each comparator's output holds, the analog loop's sensed voltage u, its pass gate and the gate's pull-up current, the register's count and the count that the array has taken up.
 
 **Power array.** With the units 0 to n-1 on, the array supplies I_off(vreg) + I_0(vreg) + ... + I_n-1(vreg). Each unit's current is its own table against vreg (0.6 to 1.1 V in 5 mV steps) at three supplies (the corner's vdd and ±60 mV), less the leakage I_off of the array with every unit off. The model interpolates linearly in both.
 
-**Comparators.** At every rising clock edge the low comparator raises up when vreg + n < vthl + offset, and the high one raises down when vreg + n > vthh + offset. The noise n is drawn afresh for every decision from a normal distribution with the comparator's input-referred noise. The offset is the trip error that a slow ramp finds against the ideal threshold, so it already holds the kickback's mean shift of the threshold net, which the bench also measures on its own for the record.
+**Comparators.** At every rising clock edge the low comparator raises up when v_s + n < vthl + offset, and the high one raises down when v_s + n > vthh + offset. The noise n is drawn afresh for every decision from a normal distribution with the comparator's input-referred noise. The offset is the trip error that a slow ramp finds against the ideal threshold, so it already holds the kickback's mean shift of the threshold net, which the bench also measures on its own for the record. v_s is vreg as the latch sees it, behind the preamplifier's pole f_pre, dv_s/dt = 2π f_pre (vreg - v_s). f_pre is 165 to 214 MHz on the drawn comparator, so a vreg that climbs back at 6 mV/ns is decided 4.5 to 5.8 mV low. On the earlier schematic comparator (380 MHz at ff_hot), ten ramps through vthl at 6 mV/ns, each 0.2 ns later against the clock, put the transistors' own lag between 0.32 and 0.52 ns, around the pole's 0.42 ns (a scratch copy of the comparator deck, design time).
 
-**Register.** At the falling edge the count rises by one when up alone is set and falls by one when down alone is set. With neither set the clock is gated, and with both set the count is held. The array takes up a new count after the clock's 25 ps to half supply, the register's delay and the unit's driver delay. The register's delay is its input bridge, its d_cosim delay and half its output edge, read from circuits/register.spice (0.947 ns in the runs below, with the routed register's 0.917 ns). The driver delay is measured from on<0> to half the unit's current change (23 to 68 ps). A change may land after the next rising edge, as it now does, but must land before the next falling edge.
+A decision reaches the register's pin through the output latch and the buffer, and it takes longer the closer v_s + n lies to the trip. The bench measures this time at each corner for both comparators and both directions of the output, at overdrives of 1 to 50 mV, and the model interpolates it in log(overdrive). Below 1 mV it follows the latch's regeneration, t = t_0 + τ ln(v_0 / v), with τ from the three smallest overdrives. The deck stays 1 mV clear of the trip, because a drawn comparator held within about 0.5 mV of it may decide high and low on alternate clocks, and then an input swapped across the trip at every clock need not swap the output (design notes, comparator). The output holds its last decision, so only a swap can be late. The routed register samples up and down at two deadlines after the rising edge, one at its clock gate and one at its flip-flops:
 
-**Analog loop.** The loop supplies i = I_LL(u) + g (u - vreg), held between zero and the largest current of its load line, where u follows vreg through one pole, du/dt = 2π f_p (vreg - u). The load line I_LL is the current that the loop supplies with vreg forced, its sense input on vreg. Its slope S is the loop's whole DC transconductance, of which g acts at once (the pass device's output conductance) and S - g through the pole. At a light load (0.1 mA) and at the full analog load (vreg at vthl), g is set so that the model's DC loop gain (S - g)/(g + g_array) equals the AC run's, and f_p so that its phase margin equals the AC run's at the model's own unity-gain frequency. Between the two points g and f_p follow the supplied current linearly. The supplied current rises no faster than a ramp fitted to a transient of the analog loop alone, vreg forced from its light-load level down to vthl, which reaches 90 % of its swing ΔI after a time t_90: di/dt ≤ 0.9 ΔI / t_90. That is the pass gate slewing on the buffer's sink current, and it falls at once. An earlier form, i = I_LL(vreg) + G (vreg - u), matched the unity-gain frequency and margin but not the DC gain, and drooped up to 11 mV less than the transistors, because the load line acted without delay (design notes, loop model).
+    t_gate = T/2 - (d_gate - d_clk) = 0.564 ns
+    t_data = T/2 - (d_data - d_clk) = 0.527 ns
+
+where d_gate (0.456 ns) and d_data (0.493 ns) are the bridge delays of the two copies of up and down and d_clk (20 ps) the clock's, read from circuits/register.spice, whose rtl/register_cosim.sv names tell the copies apart. A swap that reaches the pin after a deadline is missed there, and the register sees the old value. For example, a withdrawal of up that reaches the pin at 0.6 ns misses both deadlines and the array gains a unit, while one at 0.55 ns still closes the clock gate, although the flip-flops would have taken up. A decision that is still open when the clock falls resets with the latch and leaves the output as it was.
+
+**Register.** At the falling edge the count rises by one when up alone is set and falls by one when down alone is set, as the flip-flops see them. The clock passes the gate only when its own copies of up or down are set, and with both set the count is held. The array takes up a new count after the clock's 25 ps to half supply, the register's delay and the unit's driver delay. The register's delay is the input bridge of its clock, its d_cosim delay and half its output edge, read from circuits/register.spice (0.947 ns in the runs below, with the routed register's 0.917 ns). The driver delay is measured from on<0> to half the unit's current change (23 to 68 ps). A change may land after the next rising edge, as it now does, but must land before the next falling edge.
+
+**Analog loop.** The loop asks for i* = I_LL(u) + g (u - vreg), held between zero and the largest current of its load line, where u follows vreg through one pole, du/dt = 2π f_p (vreg - u). The load line I_LL is the current that the loop supplies with vreg forced, its sense input on vreg. Its slope S is the loop's whole DC transconductance, of which g acts at once (the pass device's output conductance) and S - g through the pole. At a light load (0.1 mA) and at the full analog load (vreg at vthl), g is set so that the model's DC loop gain (S - g)/(g + g_array) equals the AC run's, and f_p so that its phase margin equals the AC run's at the model's own unity-gain frequency. Between the two points g and f_p follow the supplied current linearly. An earlier form, i = I_LL(vreg) + G (vreg - u), matched the unity-gain frequency and margin but not the DC gain, and drooped up to 11 mV less than the transistors, because the load line acted without delay (design notes, loop model).
+
+**Pass gate.** The loop delivers i* only as fast as its pass gate can move. The gate voltage g is a state. The current i* asks for a gate a = P⁻¹(i*, vreg), its aim, where P(g, vreg) is the pass device's current with its gate forced. The follower lifts the gate at once, so whenever the aim lies above, g = a and the loop supplies i*. When the aim lies below, the gate falls no faster than the buffer's fixed and adaptive sinks, less the OTA's steered pull-up, discharge the gate's capacitance, helped by the OTA output, which drags the gate along through the follower's own capacitance as it falls:
+
+    C dg/dt ≥ -(I_sink(g) - I_pull) + C_c min(da/dt, 0)
+    dI_pull/dt = (I_pull,rest(u) - I_pull) / τ
+    i = P(g, vreg) while the gate lags its aim, i* otherwise
+
+I_sink(g) is the buffer's two sinks with the follower and the pull-up off. The pull-up rests at zero from the mid-load point (half the full analog current) down, rises linearly in u to I_pull0 at the light-load point and on to I_top at the ceiling point u_top, and stays at I_top above it, so after a step it decays from where it rested. The gate never rises above the load line's highest gate. C, I_pull0, τ and k = C_c/C are fitted (see Parameters). The pass device sits in weak inversion at light load, so the current rises slowly while the gate leaves its light-load level and quickly once it conducts, which a straight ramp could not follow.
+
+**The gate's ceiling.** When vreg overshoots past vthh, the OTA output rises towards vin, the steered pull-up turns fully on and the gate climbs towards the load line's highest gate. Above the light-load gate g_L the pass device is nearly off and the gate carries less charge per volt, so there C gives way to its own C_top:
+
+    C(g) = C_top for g > g_L, C otherwise
+    I_pull,rest(u) = I_pull0 + (I_top - I_pull0) min((u - u_light) / (u_top - u_light), 1) for u > u_light
+
+When vreg falls back, the gate must first come down from its ceiling on the sink less the fully steered pull-up, and the pull-up only releases as u falls through the light-load point, which is where the OTA output drops below its diode node. C_top and I_top come from a transient of their own that starts at u_top = vthh + 10 mV, about the overshoot after the 10 mA step. For example, at ss_hot the model's gate falls from 0.85 V to 0.60 V in 7 ns after the step's overshoot, as the transistors' does, where with C and I_pull0 alone it took 10 ns.
 
 **Output.** The capacitor voltage v_C obeys C dv_C/dt = i_array + i_analog - i_load, and vreg = v_C + R (i_array + i_analog - i_load), with C = 1 nF and R = 50 mΩ as in the step fixture. The currents are taken at the previous sample's vreg (forward Euler, 25 ps for the step, 50 ps for the long runs), and u uses the exact exponential of its pole.
 
@@ -23,58 +45,165 @@ The model bench (`python3 -m model.bench`, bench `model` with `cell = ["comparat
 | Parameter | Deck | Analysis |
 |---|---|---|
 | Unit currents and array leakage against vreg and vin | array.sp: 17 copies of the array, each with one unit on, and one with every unit off | DC, vreg 0.6 to 1.1 V at vdd and ±60 mV |
-| Load line | loadline.sp: analog loop with vreg forced and sense on vreg | DC, 1 mV steps |
+| Load line and its gate | loadline.sp: analog loop with vreg forced and sense on vreg | DC, 1 mV steps |
+| Pass current P(g, vreg) and the sinks I_sink(g) | gate.sp: analog loop with its gate forced from outside the cell (xloop.gate), the sense input 0.2 V below V_REF so that the follower and the pull-up are off | DC, gate 0.2 V to vdd in 5 mV steps, vreg 0.7 to 1.05 V in 25 mV steps |
+| C, I_pull0, τ and k of the pass gate, and C_top and I_top above its light-load gate | slew.sp: analog loop with vreg forced from the light-load and the mid-load level down to vthl, once in 0.2 ns and once at 10 mV/ns (a 10 mA step into 1 nF), and from vthh + 10 mV down to vthl in 0.2 ns | five transients, then a fit in two stages |
 | DC gain, unity gain and phase margin at 0.1 mA and at full analog load | loop.sp: the loop broken at vsense as benches/loop.sp breaks it, array frozen at zero units | DC sweep for the full load, then AC |
 | Comparator offsets and kickback mean | comparator.sp: both comparators on an 80 ns ramp through their thresholds, with the top level's threshold feed and buffers | transient, as benches/edges.sp |
-| Comparator input noise | noise.sp: the low comparator held in its tracking state (clock low) | .noise and AC |
+| Comparator input noise and preamplifier pole | noise.sp: the low comparator held in its tracking state (clock low) | .noise and AC, the pole at 3 dB below the DC gain |
+| Decision time against overdrive | decision.sp: 14 copies of the comparator, each with the top level's threshold feed, buf_4 and 31 fF, the input swapped across its own trip point 0.3 ns after every rising edge, at 1, 1.5, 2, 5, 10, 20 and 50 mV | transient, rising clock to the buffer output at half supply, the mean of two rises and two falls |
+| Deadlines of the register's inputs | circuits/register.spice and rtl/register_cosim.sv | read from the files |
 | Driver delay | driver.sp: on<0> pulsed with vreg held at V_REF | transient, 1 ps steps |
 | Register delay | circuits/register.spice | read from the file |
 | Transistor step | step.sp: benches/step.sp with benches/fixture.spice inlined, the top level and register added, the leaf cells from $SIGNOFF_NETLIST | transient, reltol 1e-3 as the step bench |
+| Second comparison (tt, ss_hot and ff_hot) | second.sp: the same fixture, the analog loop's output metered by a 0 V source inside the deck's copy of the top level | transient, 300 ns, reltol 1e-3 |
 
-ngspice has no periodic noise analysis, so the comparator noise is an estimate. We hold the clock low, where the preamplifier tracks its input and the latch is reset, integrate the preamplifier's differential output noise from 1 kHz to 100 GHz, and divide it by the preamplifier's low-frequency gain. The latch's input pair carries no current in this state, so its own noise is left out, and the estimate assumes that the latch samples the preamplifier's full noise bandwidth. It gives 141 to 210 µV rms, well below the 1.5 to 2.2 mV sigma of the comparator offsets under mismatch.
+The fit runs the model's own analog loop, vreg forced along each transient's waveform, for a grid of C, I_pull0 (as a share of the sink at the light-load gate), τ and k at once, nine values of each, and keeps the set whose root-mean-square error over the four transients from the light and the mid load, each over its own swing, is least. Three finer grids around the best follow. These four transients never take the gate above g_L or u above the light-load point, so C_top and I_top play no part in them. A second fit of the same kind then finds C_top and I_top (as a share of the sink at the ceiling) on the ceiling transient, with the first four held. The fit lands on an effective gate: C comes out at 460 to 710 fF, where an AC run of the forced gate at ff_hot gave 310 to 400 fF over its swing (scratch deck), since the coupled share k (0.18 to 0.41) takes part of the fall. At tt and the slow corners the fitted pull-up decays in 0.1 ns, the edge of its range, so it is in effect off after a step, and at the fast corners it holds 12 to 16 µA for 0.6 to 4.4 ns. A metered scratch copy of the loop at ff_hot showed 11 µA at light load, decaying with a time constant of about 3 ns after a 0.8 ns delay.
 
-## Figures against the transistors
+ngspice has no periodic noise analysis, so the comparator noise is an estimate. We hold the clock low, where the preamplifier tracks its input and the latch is reset, integrate the preamplifier's differential output noise from 1 kHz to 100 GHz, and divide it by the preamplifier's low-frequency gain. The latch's input pair carries no current in this state, so its own noise is left out, and the estimate assumes that the latch samples the preamplifier's full noise bandwidth. It gives 130 to 192 µV rms on the drawn comparator, well below the 1.5 to 2.2 mV sigma of the comparator offsets under mismatch.
 
-The table holds the model bench's figures at the five corners from the CI run of commit 131f1aa (`signoff run signoff/alnsmc.toml`, the run that README.md names). A run of the bench before it was committed, on the same design, gave the same figures to the last digit. The transistor step is the step bench's own deck, measured by measure/step.py's compute, and the model's step is measured by the same function. The step bench of the same CI run gave the same figures to the last digit (59.73 ns and 72.86 mV at ss_hot, 16.75 ns and 38.56 mV at tt).
+## The pass gate against the ramp
+
+Before the pass gate state (commit 03b92a9 and earlier) the model let the analog current rise along one straight ramp from the instant of the step, set so that it reached 90 % of its swing when the transistors did. The tables below hold both forms on the same transistor runs: the pass gate state from the model bench (`signoff sim signoff/alnsmc.toml model --out build/work/model_all -j 2`, which runs each row at its own corners, design time, on commit bc9c5a8 with the register's split bridges in its working tree), and the ramp of commit 03b92a9 rebuilt from each corner's own light-load step in the same run, with the comparators deciding on vreg itself as they did then (a scratch script, not kept). `signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ff_hot --out build/work/model -j 2` gave the same figures at its three corners.
+
+The analog loop alone, vreg stepped from its light-load level to vthl: the times at which the analog current reaches 10, 50 and 90 % of its swing, after the middle of the 0.2 ns step.
+
+| Corner | Transistors (ns) | Pass gate state (ns) | Ramp (ns) |
+|---|---|---|---|
+| tt | 2.65, 5.50, 6.65 | 2.60, 5.65, 6.90 | 0.74, 3.69, 6.65 |
+| ss_hot | 2.10, 5.95, 8.45 | 2.10, 6.20, 8.60 | 0.94, 4.69, 8.45 |
+| ss_cold | 2.95, 6.70, 8.05 | 2.75, 6.85, 8.35 | 0.89, 4.46, 8.03 |
+| ff_cold | 2.60, 4.45, 5.15 | 2.65, 4.40, 5.15 | 0.57, 2.85, 5.13 |
+| ff_hot | 2.35, 4.60, 5.85 | 2.30, 4.65, 5.70 | 0.65, 3.24, 5.83 |
+
+From the mid-load level, where the pull-up is off and the follower keeps conducting, the state reaches 10 % 0.2 to 0.25 ns early and 50 % 0.35 to 0.55 ns early at every corner, because the linear loop's output conductance acts at once.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Recovery error (%) | 5.181 | 8.835 | 4.174 | 0 | 5.772 |
-| Recovery, model (ns) | 15.88 | 65 | 22.49 | 0 | 11.51 |
-| Recovery, transistors (ns) | 16.75 | 59.73 | 23.47 | 0 | 12.22 |
-| Droop, model (mV) | 34.68 | 71.34 | 43.03 | 20.86 | 30.28 |
-| Droop, transistors (mV) | 38.56 | 72.86 | 49.1 | 24.85 | 33.42 |
-| Array frozen, model (ns) | 17.02 | 67 | 23.05 | 0 | 13 |
-| Array frozen, transistors (ns) | 18.98 | 60.99 | 24.99 | 0 | 12.99 |
-| Units after the step, model | 5 | 10 | 8 | 0 | 3 |
-| Units after the step, transistors | 6 | 9 | 9 | 0 | 3 |
-| Weakest unit at vreg = 0.9 V (mA) | 1.41 | 0.8645 | 0.9325 | 2.672 | 2.457 |
-| Full analog current over the weakest unit | 5.174 | 3.926 | 6.712 | 5.232 | 3.422 |
-| Worst droop of 1,000 random steps (mV) | 35.44 | 69.69 | 43.77 | 19.41 | 30.06 |
-| Worst recovery of the random steps that returned (ns) | 149.5 | 195.9 | 178.6 | 0 | 187.9 |
-| Random steps still outside after 200 ns | 5 | 5 | 8 | 0 | 4 |
-| Comparator input noise (µV rms) | 160.3 | 210.2 | 146.2 | 140.6 | 201.9 |
-| Unity gain at 0.1 mA, model (MHz) | 4.332 | 2.942 | 5.401 | 4.638 | 1.39 |
-| Unity gain at 0.1 mA, AC (MHz) | 4.292 | 2.927 | 5.335 | 4.521 | 1.376 |
-| Unity gain at full analog load, model (MHz) | 10.66 | 6.281 | 6.74 | 25.29 | 24.21 |
-| Unity gain at full analog load, AC (MHz) | 10.62 | 6.263 | 6.72 | 24.74 | 23.76 |
-| Fitted pole at 0.1 mA (MHz) | 52.85 | 53.21 | 43.1 | 61.53 | 90.21 |
-| Fitted pole at full analog load (MHz) | 172.4 | 135.2 | 179.9 | 169.5 | 135.6 |
-| CPU time of the bench (s) | 59.89 | 56.72 | 58.69 | 65.44 | 64.86 |
+| Gate capacitance C (fF) | 533 | 711 | 496 | 462 | 533 |
+| Pull-up I_pull0 (µA) | 6.07 | 5.87 | 4.84 | 12.4 | 16.3 |
+| Pull-up decay τ (ns) | 0.1 | 0.1 | 0.1 | 0.59 | 4.42 |
+| Coupled share k | 0.200 | 0.300 | 0.175 | 0.238 | 0.413 |
+| Fit error, light step, mid step, light ramp, mid ramp (%) | 1.9, 5.9, 1.4, 5.4 | 2.3, 4.3, 1.7, 4.3 | 2.1, 6.1, 1.5, 7.0 | 0.8, 4.9, 0.8, 4.5 | 0.8, 3.2, 0.7, 2.8 |
+| Preamplifier pole f_pre (MHz) | 329 | 310 | 289 | 354 | 380 |
 
-The recovery error is |model - transistors| / transistors. Where the transistors' step never leaves the dead-zone (recovery 0, at ff_cold), a ratio means nothing: when the model stays inside too, the error is 0 %, and when the model alone leaves, it is 100 %, which fails the 15 % row (model_recovery). The droop is 1.5 to 6.1 mV below the transistors' at every corner, and the model ends the step one unit away from the transistors at tt, ss_hot and ss_cold, where the analog loop can carry the difference inside the dead-zone.
+The 0.1 to 10 mA step of the step bench (row model_recovery), same run:
 
-The random steps are 1,000 steps between loads drawn uniformly from 0.1 to 10 mA (seed 2026), each after 300 ns at its first load, with a 1 ns edge, watched for 200 ns. Steps down to a light load leave vreg above vthh with every unit off, and only the load discharges the capacitor, so a few of them are still outside the dead-zone after 200 ns. Their recovery is left out of the worst recovery, which is a lower bound for those steps. One lane at ff_hot moved the array in the 20 ns before its step.
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Recovery, transistors (ns) | 17.71 | 59.20 | 27.31 | 9.19 | 30.18 |
+| Recovery, pass gate state (ns) | 17.54 | 59.28 | 24.75 | 9.09 | 12.30 |
+| Recovery error, pass gate state (%) | 0.96 | 0.13 | 9.35 | 1.11 | 59.2 |
+| Recovery, ramp (ns) | 17.61 | 58.99 | 24.59 | 9.15 | 29.95 |
+| Recovery error, ramp (%) | 0.56 | 0.37 | 9.95 | 0.39 | 0.75 |
+| Droop, transistors (mV) | 53.26 | 79.61 | 70.36 | 38.94 | 44.43 |
+| Droop, pass gate state (mV) | 52.82 | 80.02 | 65.53 | 38.76 | 43.79 |
+| Droop, ramp (mV) | 51.16 | 86.06 | 63.18 | 34.09 | 45.27 |
+| Units after the step, transistors and state | 7, 7 | 8, 9 | 11, 11 | 3, 3 | 2, 4 |
 
-The model bench takes 52 to 69 CPU seconds a corner, of which the transistor step takes 40 to 50 s and the model's 1,000 random steps about 3 s.
+The state's droop is within 0.7 mV of the transistors' at four corners (4.8 mV at ss_cold), where the ramp's is off by 0.8 to 7.2 mV. At ff_hot the state misses model_recovery. There the transistors add a fifth unit on the decision at 63.0 ns, with vreg 2.3 mV above the low comparator's trip and rising at 6 mV/ns, which the comparator sees through its 0.32 to 0.52 ns of lag as between 0.9 mV below and 0.4 mV above the trip. vreg overshoots past vthh with five units, three come off, and vreg comes back into the window from above 30.2 ns after the step. The model's slew ends about 0.15 ns sooner (0.3 to 0.4 mA more analog current from 56 to 58 ns), its vreg is 1.6 mV higher at that edge, it keeps four units and settles at 12.3 ns. The ramp took the fifth unit because it drooped 0.8 mV deeper. The transistors keep the fifth unit with reltol 1e-4 (30.17 ns) and with a 1.1 ns load edge (32.2 ns) (scratch copies of the step deck), so the outcome is theirs, on a decision that a millivolt turns. Replayed into the comparator, their own vreg raised by 0.5 mV loses that unit (design notes, loop model).
+
+## Second comparison
+
+The second comparison runs at tt, ss_hot and ff_hot on a top-level run that the fit never saw. The deck (second.sp) ramps the load from 0.1 to 10 mA between 20 and 60 ns, so that the array follows it and settles, steps it down to 0.1 mA at 100 ns, which empties the array while vreg overshoots, and steps it up to 8 mA at 160 ns, once the array is empty and vreg still lies above the window. The step up must leave the window at every corner (8 mA is above the full analog current at all three), and the deck fails otherwise. The pass gate then slews from its ceiling while the analog loop alone takes the load over, until the array catches up.
+
+The model starts 2 ns before each step (one clock period, so that both clocks line up) from the transistors' state read from the run: vreg, the units on, and the analog current, metered in the deck's copy of the top level. u is placed where the load line supplies that current, and the gate on its aim. The transistors and the model are measured by model/second.py alike:
+
+| Figure | Step | Definition |
+|---|---|---|
+| Overshoot | 10 to 0.1 mA | highest vreg less V_REF, up to the next step |
+| Droop | 0.1 to 8 mA | V_REF less the lowest vreg to the end of the run |
+| Return | 0.1 to 8 mA | from the step to the first time vreg climbs back through vthl |
+| Last entry | 0.1 to 8 mA | from the step to the last entry into the dead-zone, vreg staying inside to the end |
+
+The row's figure (second_error_pct) is the worst of the overshoot, droop and return errors, each |model - transistors| / transistors. The last entry is printed beside them but not judged: after the array's overshoot it is set by the last unit that comes off at vthh, a decision a fraction of a millivolt from the trip, as in the step at ff_hot above.
+
+In the run of Figures against the transistors (build/work/model_final):
+
+| Figure | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| Units and analog current before the step down, transistors | 6, 1.59 mA | 13, 0.01 mA | 4, 0.30 mA |
+| Overshoot, transistors and model (mV) | 88.93, 88.71 | 136.55, 136.48 | 76.96, 76.88 |
+| Droop, transistors and model (mV) | 69.90, 67.03 | 84.13, 91.44 | 47.41, 52.85 |
+| Return, transistors and model (ns) | 29.60, 28.74 | 46.93, 47.59 | 21.41, 22.07 |
+| Last entry, transistors and model (ns) | 49.28, 67.92 | 99.10, 98.87 | 128.98, 55.75 |
+| Overshoot, droop and return errors (%) | 0.25, 4.11, 2.89 | 0.05, 8.69, 1.40 | 0.11, 11.48, 3.06 |
+| second_error_pct (%) | 4.11 | 8.69 | 11.48 |
+| Last entry error (%) | 37.8 | 0.2 | 56.8 |
+
+model_second is met at its three corners, at worst 11.48 % at ff_hot. The overshoot is within 0.25 mV, since it is set by the array's descent and the load. The model droops 7.3 mV too deep at ss_hot and 5.4 mV at ff_hot: above the light-load level the linear loop's target still lags vreg through the pole at light load, which the transistors' OTA output does not once it is driven hard, the same late return from the gate's ceiling that misses model_recovery at ss_hot. The last entry is left out of the row for the reason above and misses by 38 and 57 % at tt and ff_hot. Note that `signoff sim` with all five corners named reports model_second as not measured at ss_cold and ff_cold, where the bench does not run the comparison, while `signoff run` judges the row at its own three corners.
+
+On the tree before the drawn comparator (build/work/model_all) the worst of the three errors was 6.87 to 9.28 %, and the ramp that the pass gate state replaced missed the droop at tt by 16.6 %, because it let the current rise from the first instant while the gate was still at its ceiling.
+
+## Figures against the transistors
+
+The figures below come from `signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/model_final -j 2` at design time, on the circuits and layout of commit 59356f7 with the model of this document in the working tree. All three leaf cells were extracted, the drawn comparator with its faster latch among them, and the register had its split bridges. The transistor step is the step bench's own deck, measured by measure/step.py's compute, and the model's step is measured by the same function.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Recovery, transistors (ns) | 45.16 | 61.00 | 27.30 | 10.18 | 49.97 |
+| Recovery, model (ns) | 19.91 | 82.89 | 27.25 | 10.03 | 400, not settled |
+| Recovery error (%) | 55.91 | 35.88 | 0.19 | 1.44 | 700.47 |
+| Droop, transistors (mV) | 57.09 | 88.54 | 70.36 | 38.94 | 47.77 |
+| Droop, model (mV) | 56.57 | 89.11 | 70.79 | 38.76 | 46.96 |
+| Units after the step, transistors and model | 5, 7 | 8, 10 | 11, 11 | 3, 2 | 4, 1 |
+| Weakest unit at 0.9 V (mA) | 1.41 | 0.8645 | 0.9325 | 2.672 | 2.457 |
+| Full analog current over the weakest unit | 4.63 | 3.46 | 6.02 | 4.64 | 3.00 |
+| Worst droop of 1,000 random steps (mV) | 48.96 | 80.06 | 61.05 | 33.38 | 49.60 |
+| Random steps still outside after 200 ns | 5 | 7 | 52 | 0 | 3 |
+| CPU time of the bench (s) | 239 | 220 | 191 | 195 | 238 |
+
+The recovery error is |model - transistors| / transistors. Where the transistors' step never leaves the dead-zone (recovery 0), a ratio means nothing: when the model stays inside too, the error is 0 %, and when the model alone leaves, it is 100 %. A model that is still outside the dead-zone at the end of the run gets the whole 400 ns after the step as its recovery, a lower bound, and the bench prints model_settled = 0.
+
+The droop is within 0.9 mV of the transistors' at every corner, but model_recovery is missed at tt, ss_hot and ff_hot. In each case the two runs part on the way back through the window:
+
+- At tt the transistors take an eighth unit on the decision at 71.0 ns and overshoot past vthh. Through the model's own lag and trip their vreg lies 0.16 mV above the low comparator's trip at that edge, and the model's, 0.9 mV higher, 1.09 mV above it, so the model keeps seven units and settles at 19.9 ns. Such a decision is a matter of chance for a model that is 1 mV off (design notes, loop model).
+- At ss_hot the model follows the transistors within 0.6 mV through the droop, the climb to fifteen units and the array's descent, up to 122 ns. The analog current must then return from the gate's ceiling, and with vreg forced along the transistors' own waveform (a metered copy of the step deck) the model's current is 0.2 to 0.8 mA short from 124 to 130 ns. Its vreg falls 3.6 mV deeper, to 874.6 mV at 131 ns, and two more units come on.
+- At ff_hot the model's vreg is 4.0 mV below the transistors' at 98 ns, on its way back from the first overshoot with one unit on, and it takes a fifth unit where they take a fourth. From there the model cycles between one and five units to the end of the run, while the transistors settle at four. This run was not metered, so the late analog current is inferred from its likeness to ss_hot.
+
+The drawn comparator's preamplifier pole is 165 to 214 MHz, where the earlier schematic comparator had 289 to 380 MHz (build/work/model_all), so the comparators now see a vreg that climbs at 6 mV/ns 4.5 to 5.8 mV low. At tt the transistors' decision at 71.0 ns still asked for a unit with vreg 5.2 mV above vthl, and their step takes 45.2 ns where it took 17.7 ns on the earlier comparator.
+
+The pass gate's fit, on the same run (transients of the analog loop alone, the times after the middle of the 0.2 ns step of vreg):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Light step, 10, 50 and 90 %, transistors (ns) | 2.65, 5.50, 6.65 | 2.10, 5.95, 8.45 | 2.95, 6.70, 8.05 | 2.60, 4.45, 5.15 | 2.35, 4.60, 5.85 |
+| Light step, 10, 50 and 90 %, model (ns) | 2.60, 5.65, 6.90 | 2.10, 6.20, 8.60 | 2.75, 6.85, 8.35 | 2.65, 4.40, 5.15 | 2.30, 4.65, 5.70 |
+| Mid step, 10, 50 and 90 %, transistors (ns) | 0.40, 1.25, 2.25 | 0.40, 1.55, 3.65 | 0.35, 1.25, 2.20 | 0.40, 1.25, 2.70 | 0.45, 1.45, 3.25 |
+| Mid step, 10, 50 and 90 %, model (ns) | 0.15, 0.70, 1.95 | 0.20, 1.10, 3.15 | 0.10, 0.75, 1.65 | 0.20, 0.80, 2.15 | 0.20, 1.10, 3.20 |
+| Gate capacitance C (fF) | 533 | 711 | 496 | 462 | 533 |
+| Pull-up I_pull0 (µA) | 6.07 | 5.87 | 4.84 | 12.4 | 16.3 |
+| Pull-up decay τ (ns) | 0.1 | 0.1 | 0.1 | 0.59 | 4.4 |
+| Coupled share k | 0.200 | 0.300 | 0.175 | 0.237 | 0.412 |
+| Fit error, light step, mid step, light ramp, mid ramp (%) | 1.9, 5.9, 1.4, 5.4 | 2.3, 4.3, 1.7, 4.3 | 2.1, 6.1, 1.5, 7.0 | 0.8, 4.9, 0.8, 4.5 | 0.8, 3.2, 0.7, 2.8 |
+| Preamplifier pole f_pre (MHz) | 187 | 175 | 165 | 203 | 214 |
+| Comparator input noise (µV rms) | 148 | 192 | 136 | 130 | 183 |
+
+The comparators' decision times, clock pin to the buffer output, as the decision deck found them in the same run:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Low comparator at 0.5 mV, rise and fall (ns) | 0.333, 0.319 | 0.474, 0.448 | 0.479, 0.437 | 0.197, 0.195 | 0.222, 0.227 |
+| Low comparator at 5 mV, rise and fall (ns) | 0.262, 0.269 | 0.394, 0.402 | 0.382, 0.387 | 0.170, 0.175 | 0.190, 0.198 |
+| Low comparator at 50 mV, rise and fall (ns) | 0.212, 0.223 | 0.310, 0.327 | 0.292, 0.306 | 0.142, 0.149 | 0.158, 0.166 |
+| High comparator at 0.5 mV, rise and fall (ns) | 0.324, 0.334 | 0.471, 0.500 | 0.478, 0.486 | 0.195, 0.196 | 0.214, 0.230 |
+| High comparator at 5 mV, rise and fall (ns) | 0.259, 0.270 | 0.388, 0.403 | 0.373, 0.387 | 0.169, 0.175 | 0.189, 0.198 |
+| High comparator at 50 mV, rise and fall (ns) | 0.208, 0.224 | 0.304, 0.327 | 0.284, 0.308 | 0.140, 0.150 | 0.156, 0.166 |
+| Overdrive below which a swap misses the flip-flops, low and high (mV) | 0.002, 0.002 | 0.10, 0.29 | 0.15, 0.21 | none | none |
+
+The last row is the larger of the rise and the fall, from the model's own curve. On this comparator only decisions within 0.3 mV of the trip come too late, at the slow corners, and the comparator noise (130 to 192 µV rms) spreads them over the clocks.
+
+The random steps are 1,000 steps between loads drawn uniformly from 0.1 to 10 mA (seed 2026), each after 300 ns at its first load, with a 1 ns edge, watched for 200 ns. Steps down to a light load leave vreg above vthh with every unit off, and only the load discharges the capacitor, so some of them are still outside the dead-zone after 200 ns. Their recovery is left out of the worst recovery, which is a lower bound for those steps.
+
+The bench takes 191 to 239 CPU seconds a corner in the run above, beside other simulations. ngspice's own analysis time is 72 to 94 s for the transistor step, 55 to 69 s for the second comparison at its three corners and 30 to 44 s for the decision deck, and the other decks, the fit and the model's runs take the rest.
 
 ![Model against transistors](plots/model_vs_transistors.png)
 
-The plot was made by `make model-plot` at commit 131f1aa (exit 0, 87 s of wall time), which runs the bench at tt and ss_hot into build/model/plot and plots it with `python3 -m model.plot_step`. That run's figures equal the table's.
+The plot was made by `make model-plot` at commit 131f1aa (exit 0, 87 s of wall time), which runs the bench at tt and ss_hot into build/model/plot and plots it with `python3 -m model.plot_step`. It shows the model before the pass gate state and has not been renewed.
 
 ## Rows and the planted fault
 
-The bench's figures feed three rows: model_recovery (recovery error at most 15 %, worst 8.8 % at ss_hot), model_droop (stretch, worst droop of the random steps at most 180 mV, worst 69.7 mV at ss_hot) and our own model_unit (the model's weakest unit at least 0.75 mA, the specification's unit current, worst 0.8645 mA at ss_hot). The fault unit_half_width_model plants tests/faults/unit_half_width.patch, rebuilds the layout and extraction, and must fail model_unit. On a patched copy of the project (`make layout extracted`, then the bench at the five corners) the weakest unit fell to 0.443 mA at ss_hot and model_unit missed at tt, ss_hot and ss_cold (0.720, 0.443 and 0.475 mA), while model_recovery still held (5.9 % at worst), since the transistors and the model both took more of the halved units.
+The bench's figures feed four rows: model_recovery (recovery error at most 15 % at the five corners), model_droop (stretch, worst droop of the random steps at most 180 mV), and our own model_unit (the model's weakest unit at least 0.75 mA, the specification's unit current) and model_second (second_error_pct at most 15 % at tt, ss_hot and ff_hot). The fault unit_half_width_model plants tests/faults/unit_half_width.patch, rebuilds the layout and extraction, and must fail model_unit. On a patched copy of the project (`make layout extracted`, then the bench at the five corners, commit 131f1aa) the weakest unit fell to 0.443 mA at ss_hot and model_unit missed at tt, ss_hot and ss_cold (0.720, 0.443 and 0.475 mA), while model_recovery still held (5.9 % at worst), since the transistors and the model both took more of the halved units. The unit currents come from the array deck, which neither the pass gate state nor the decision time changes. On a copy of an earlier working tree than that of Figures against the transistors (the drawn comparator already at the top level, the analog loop with a trial source resistor in its adaptive sink) with the patch applied, `make layout extracted` and then `signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold --out build/work/model2_fault -j 2` in that copy (design time) gave model_unit missed at all three corners (0.720, 0.443 and 0.475 mA), so the fault is still caught. model_recovery held there (0.94 % at worst), since the halved units moved the transistors and the model alike.
 
 ## Make targets
 
@@ -148,9 +277,10 @@ Every sample recovers within 100 ns (90 ns at worst, at ss_hot) and holds the st
 
 ## What the model leaves out
 
-- The comparator decides with no delay and no metastability, and its decision is always ready for the falling edge. The edges bench holds the decision time to 0.5 ns.
+- The decision time is the static one, measured with the input held for a clock, and below 1 mV of overdrive it is extrapolated. The overdrives are counted from the trip point that the comparator deck found on its ramp, which is known to about 0.1 mV. The kickback's dependence on the last decisions is left out.
 - The noise is the preamplifier's alone, estimated in the tracking state (see Parameters).
-- The analog loop has one pole and one rise limit. The rise limit is a straight ramp, where the pass gate's slew is slow at first and faster once the pass device conducts. The figures of this page's tables were made before the rise limit and before the analog loop's steered pull-up, and have not been renewed.
+- The analog loop has one pole, and its pass gate one slew. The pole at light load also delays the loop's target when vreg falls from far above the window, where the transistors' OTA output is driven hard and follows sooner, so the model droops 5.4 to 7.3 mV too deep after a step from there (Second comparison), and after the array's overshoot its analog current returns from the gate's ceiling late enough to miss model_recovery at ss_hot and ff_hot (Figures against the transistors).
+- The tables of the make targets were made before the pass gate state, the decision time and the analog loop's steered pull-up, and have not been renewed.
 - vin is held at the corner's supply. The unit tables cover ±60 mV around it, but the analog loop's load line and AC figures are taken at the corner's supply only, so the model does not give supply rejection.
 - There is no clock feedthrough, so a frozen array leaves vreg perfectly still.
 - The comparator offsets are taken at the ±25 mV thresholds and kept when the dead-zone sweep moves them.
