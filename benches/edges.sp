@@ -18,6 +18,8 @@ Dead-zone edges: trip points, threshold kickback and decision time of both compa
 .param lowfar={vref-dz+outer} lowfrom={vref-dz+span} lowto={vref-dz-span} lowfarto={vref-dz-outer}
 .param highfar={vref+dz-outer} highfrom={vref+dz-span} highto={vref+dz+span} highfarto={vref+dz+outer}
 .param overdrive=0
+* largest time step of the ramp run (see .control)
+.param edge_tmax=100p
 
 * supplies, comparators apart from their buffers
 vcomp vcomp 0 {vdd}
@@ -61,15 +63,18 @@ xbufh downx down vbuf 0 sg13g2_buf_4
 xwireupx upx 0 cparasitic c=31f
 xwiredownx downx 0 cparasitic c=31f
 
-.csparam vdd={vdd} vref={vref} dz={dz} tper={tper} tstart={tstart} tstop={tstop}
+.csparam vdd={vdd} vref={vref} dz={dz} tper={tper} tstart={tstart} tstop={tstop} edge_tmax={edge_tmax}
 
 .save v(clk) v(upx) v(downx) v(thl) v(thh) v(rl) v(rh) i(vcomp) i(vbuf)
 
 .control
 set num_threads=1
-* A 20 ps step limit: at ff with worst-case passives the first clock edge otherwise stops
-* with 'timestep too small' on clk. The figures at the sign-off corners are the same with it.
-tran 100p $&tstop 0 20p
+* The ramp run's largest step is 100 ps at the sign-off corners. At ff with
+* worst-case passives the first clock edge stops with 'timestep too small' on
+* clk unless it is 20 ps, which benches/crossings.toml sets at its corners. At
+* tt the 20 ps limit gave the same trips within 0.01 mV and the same decision
+* time, and took 45 % more time.
+tran 100p $&tstop 0 $&edge_tmax
 rusage time
 
 let half = vdd/2

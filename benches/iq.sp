@@ -11,7 +11,9 @@ alnsmc iq: controller current at 0.1 mA, at the top of the analog range and at 1
 .param t_start1={t_end+200n} t_stop1={t_start1+100/fclk}
 .include fixture.spice
 * reltol 1e-3 halves the CPU time of the clocked runs; the step at tt moved by 0.01 ns against 1e-4.
-.option reltol=1e-3
+* Trapezoidal integration and a 250 ps step limit take another third off: the step moved by at most
+* 0.01 ns and 0.02 mV at the five corners against gear and 100 ps.
+.option reltol=1e-3 method=trap
 
 iload sink 0 pwl(0 0.1m {t_load} 0.1m {t_slow} {i_slow} {t_end} {i_end} {t_end+1n} 10m)
 
@@ -23,7 +25,7 @@ iload sink 0 pwl(0 0.1m {t_load} 0.1m {t_slow} {i_slow} {t_end} {i_end} {t_end+1
 
 .control
 set num_threads=1
-tran 20p $&t_stop1 0 100p
+tran 20p $&t_stop1 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(vreg) v(vthl) v(xdut.up) i(vsupply) i(vload) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15)

@@ -6,7 +6,9 @@ alnsmc reset: power-up with rst_n low under the largest load allowed in reset
 .param supply_up=0 t_ramp=100n t_release=300n t_stop=400n reset_load=2m
 .include fixture.spice
 * reltol 1e-3 halves the CPU time of the clocked runs; the step at tt moved by 0.01 ns against 1e-4.
-.option reltol=1e-3
+* Trapezoidal integration and a 250 ps step limit take another third off: the step moved by at most
+* 0.01 ns and 0.02 mV at the five corners against gear and 100 ps.
+.option reltol=1e-3 method=trap
 
 * Only the pass device feeds vreg while rst_n is low, so the load in reset is limited to 2 mA.
 iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} {reset_load})
@@ -16,7 +18,7 @@ iload sink 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} {reset_load})
 
 .control
 set num_threads=1
-tran 20p 400n 0 100p
+tran 20p 400n 0 250p
 meas tran vreg_release find v(vreg) at=$&t_release
 let margin_mv = (vreg_release - (vref - dz))*1000
 echo "margin_mv = $&margin_mv"

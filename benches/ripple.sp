@@ -7,7 +7,9 @@ alnsmc ripple: 5 mA held for 200 clock cycles
 .param supply_up=1 t_ramp=1n t_release=10n t_load=50n t_start=300n t_stop={t_start+200/fclk}
 .include fixture.spice
 * reltol 1e-3 halves the CPU time of the clocked runs; the step at tt moved by 0.01 ns against 1e-4.
-.option reltol=1e-3
+* Trapezoidal integration and a 250 ps step limit take another third off: the step moved by at most
+* 0.01 ns and 0.02 mV at the five corners against gear and 100 ps.
+.option reltol=1e-3 method=trap
 
 iload sink 0 pwl(0 0.1m {t_load} 0.1m {t_load+1n} 5m)
 
@@ -17,7 +19,7 @@ iload sink 0 pwl(0 0.1m {t_load} 0.1m {t_load+1n} 5m)
 
 .control
 set num_threads=1
-tran 20p $&t_stop 0 100p
+tran 20p $&t_stop 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(vreg) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15)

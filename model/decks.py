@@ -501,7 +501,8 @@ def second_deck(header, netlist):
 .param supply_up=1 t_ramp=1n t_release=10n t_down={SECOND_DOWN:g} t_up={SECOND_UP:g} t_stop={SECOND_STOP:g}
 .param i_high=10m i_low=0.1m i_up={SECOND_LOAD:g}
 {fixture_text(metered=True)}
-.option reltol=1e-3
+* the step bench's own settings
+.option reltol=1e-3 method=trap
 
 iload sink 0 pwl(0 {{i_low}} 20n {{i_low}} 60n {{i_high}} {{t_down}} {{i_high}} {{t_down+1n}} {{i_low}} {{t_up}} {{i_low}} {{t_up+1n}} {{i_up}})
 
@@ -511,7 +512,7 @@ iload sink 0 pwl(0 {{i_low}} 20n {{i_low}} 60n {{i_high}} {{t_down}} {{i_high}} 
 
 .control
 set num_threads=1
-tran 20p $&t_stop 0 100p
+tran 20p $&t_stop 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata second.txt {nets}

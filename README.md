@@ -2,7 +2,7 @@
 
 alnsmc is a hybrid low-dropout regulator for IHP SG13G2. It supplies one compute tile at 0.9 V from the 1.14 to 1.32 V rail into 1 nF, for loads from 0.1 to 10 mA, and is built to ride through a full-load step within a few clock cycles. A digital loop moves a thermometer array of sixteen PMOS power units whenever V_REG leaves the dead-zone V_REF ± 25 mV. Inside the dead-zone the register's clock is gated, the array is frozen, and an always-on, output-pole-dominant analog loop carries the rest of the load. The technique follows "A 130nm Hybrid Low Dropout Regulator based on Switched Mode Control for Digital Load Circuits" (Nasir, Sen and Raychowdhury), Sections III and IV.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the register is SystemVerilog, run inside ngspice through d_cosim with a Verilator build. All three analog cells, the power array, the analog loop and the comparator, are drawn in Magic from the kit's device generators and are DRC and LVS clean. The top-level benches simulate the power array and the analog loop from their extracted netlists. The drawn comparator trips where its schematic does but decides too slowly (0.544 ns against 0.4 ns at ss_hot), so the top level still simulates the comparators' schematic, with estimated wire loads. The register runs as logic, with the output delay that the kit's stock OpenROAD flow gives it once routed, and a Python model of both loops, fitted at each corner by its own block simulations, carries the records too long for transistors.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the register is SystemVerilog, run inside ngspice through d_cosim with a Verilator build. All three analog cells, the power array, the analog loop and the comparator, are drawn in Magic from the kit's device generators and are DRC and LVS clean, and the top-level benches simulate all three from their extracted netlists (the adaptive bench, which reads device operating points, runs the buffer's schematic alone). The register runs as logic, with the output delay that the kit's stock OpenROAD flow gives it once routed, and a Python model of both loops, fitted at each corner by its own block simulations, carries the records too long for transistors.
 
 ```
  vthl ─►┌────────────┐ up   ┌──────────────────┐ on[15:0] ┌──────────────────┐
@@ -116,19 +116,19 @@ The comparator's mean and 3σ reach 7.3 mV at ff_hot, over its share and within 
 
 ## Blocks
 
-| Block | File | Function |
-|---|---|---|
-| comparator | circuits/comparator.spice, layout/comparator.tcl | resistor-loaded preamplifier, StrongARM latch and an output latch one gate from the latch node, drawn with a mirror-symmetric core (its decision time is open, see signoff/pending) |
-| power_array | circuits/power_array.spice, layout/power_array.tcl | sixteen 12 µm PMOS units, each with its inverter driver, drawn in one row with a dummy at each end |
-| bias | circuits/bias.spice | beta multiplier with an rppd resistor and a start-up branch |
-| ota | circuits/ota.spice | five-transistor OTA, matched 64u/0.5u NMOS pair, 128u/0.5u PMOS mirror, and a steered pull-up that lifts the pass gate at light load |
-| buffer | circuits/buffer.spice | 72u NMOS source follower in an isolated p-well, with a fixed and a 1:3 adaptive sink |
-| pass_device | circuits/pass_device.spice | 104 µm analog pass PMOS |
-| analog_loop | circuits/analog_loop.spice, layout/analog_loop.tcl | bias, OTA, buffer and pass device, drawn with the OTA pair and mirror interdigitated and the sense PMOS inside the pass device |
-| register | circuits/register.spice, rtl/shift_register.sv | d_cosim wrapper with 20 ps bridges around the register, whose output delay is the routed register's 0.917 ns |
-| flow | flow/ | the register through the kit's stock OpenROAD flow (flow/run.py), with its SDC and a clock tree built below the clock gate |
-| model | model/ | Python model of both loops, fitted at each corner by its own block simulations (doc/model.md) |
-| alnsmc | circuits/alnsmc.spice | top level, with an sg13g2_buf_4 from each comparator to the register |
+| Block | File | Function | Top level simulates |
+|---|---|---|---|
+| comparator | circuits/comparator.spice, layout/comparator.tcl | resistor-loaded preamplifier, StrongARM latch and an output latch one gate from the latch node, drawn with a mirror-symmetric core | build/merged/comparator.spice, extracted |
+| power_array | circuits/power_array.spice, layout/power_array.tcl | sixteen 12 µm PMOS units, each with its inverter driver, drawn in one row with a dummy at each end | build/merged/power_array.spice, extracted |
+| bias | circuits/bias.spice | beta multiplier with an rppd resistor and a start-up branch | inside analog_loop |
+| ota | circuits/ota.spice | five-transistor OTA, matched 64u/0.5u NMOS pair, 128u/0.5u PMOS mirror, and a steered pull-up that lifts the pass gate at light load | inside analog_loop |
+| buffer | circuits/buffer.spice | 72u NMOS source follower in an isolated p-well, with a fixed and a 1:3 adaptive sink | inside analog_loop |
+| pass_device | circuits/pass_device.spice | 104 µm analog pass PMOS | inside analog_loop |
+| analog_loop | circuits/analog_loop.spice, layout/analog_loop.tcl | bias, OTA, buffer and pass device, drawn with the OTA pair and mirror interdigitated and the sense PMOS inside the pass device | build/merged/analog_loop.spice, extracted (the follower's p-well junction added as a capacitor) |
+| register | circuits/register.spice, rtl/register_cosim.sv, rtl/shift_register.sv | d_cosim wrapper that takes up and down twice, for the clock gate through 0.456 ns bridges and for the next-state logic through 0.493 ns bridges (the routed register's two deadlines), with the routed register's 0.917 ns output delay | d_cosim of rtl/register_cosim.sv (Verilator) |
+| flow | flow/ | the register through the kit's stock OpenROAD flow (flow/run.py), with its SDC and a clock tree built below the clock gate | not simulated; its routed delays are in circuits/register.spice |
+| model | model/ | Python model of both loops, fitted at each corner by its own block simulations (doc/model.md) | not simulated |
+| alnsmc | circuits/alnsmc.spice | top level, with an sg13g2_buf_4 from each comparator to the register | circuits/alnsmc.spice, schematic (with the kit's sg13g2_buf_4 netlist) |
 
 layout/README.md describes the three drawn cells, their ports and the isolated p-well. doc/design_review.rst lists the faults found in the plan and in the first cut and what covers each, and doc/design_notes.md the design failures met on the way.
 
@@ -145,7 +145,7 @@ Main bench at typical, and the register through the stock flow into build/flow:
     make regulate
     make flow
 
-All tests (the measurement, model and flow-report scripts, the register's bench, then the whole sign-off run of signoff/alnsmc.toml, signoff/power_array.toml and signoff/analog_loop.toml; this is what CI runs):
+All tests (the measurement, model and flow-report scripts, the register's bench, then the whole sign-off run of signoff/alnsmc.toml, signoff/power_array.toml, signoff/analog_loop.toml, signoff/comparator.toml and signoff/crossings.toml; this is what CI runs):
 
     make test
 

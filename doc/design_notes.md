@@ -90,6 +90,8 @@ A weaker adaptive mirror loses the recovery at ss_hot, and a smaller tail or bia
 
 The cycle is there without any lever too. The unchanged loop with the drawn comparator recovers at ff_hot in 50.0 ns, but 3 of 5 mismatch samples at ff_hot cycle the same way (394.2 and 396.3 ns, and one run that ends 12 mV below vthl), from a scratch configuration with a 5-sample step row at ff_hot, design time. Four units (9.8 mA) hold the 10 mA load, but the fifth is decided at the edge where vreg is only 2 mV above vthl and rising at 6 mV/ns, within what the preamplifier's lag hides. Five units (12.3 mA) then overshoot to 932 mV with the pass gate pushed off to 1.12 V, and since the array can only source, vreg stays above vthh for four decisions and the array falls to one unit. The analog loop cannot carry the 7.5 mA that is left, because its full current at ff_hot is 7.37 mA (6.69 mA with 15 kOhm), and its gate needs 10 ns to come back down, so vreg falls 13 mV below vthl and the up decisions, which act two cycles late, add units again. Whether they stop at four or five is decided by a few millivolts: on the second climb the unchanged loop has vreg 5.4 mV above vthl at the fifth decision and stops, and with 10 kOhm in the sense copy's source the gate floor sits 20 mV higher and vreg only 1.9 mV above vthl, so the fifth unit comes again (scratch copies of the step deck probing the pass gate, at ff_hot, design time). Every lever in the table trims the adaptive sink or the OTA's gain near the top of the range, where that hand-off needs them, so none was taken, and the controller_current row stays open at 414.7 uA. The cycle itself needs a change in the hand-off between the two loops at ff_hot, which is open.
 
+With the V15 comparator (Comparator, V15), whose shorter preamplifier delay hides about 1 mV less of a 6 mV/ns climb, the drawn 15 kOhm lever was tried once more on a copy of the tree: the step at ff_hot still cycles between 1 and 5 units (recovery 394.9 ns, 89 moves), and at ss_hot it recovers in 63.4 ns (`signoff sim signoff/alnsmc.toml step --corner ff_hot,ss_hot --samples 0`, design time). The lever stays out.
+
 ## Comparator
 
 **Preamplifier for the kickback.** The StrongARM sat straight on the threshold nets, and its pair turned on at every rising edge, so both edges read 1.5 to 1.95 mV high at tt although the threshold net sat 0.8 mV low at the decision. A larger pair would have kicked harder. A resistor-loaded preamplifier (gain 4.7 to 7) now sits in front of the latch, and the nominal edge error is within 0.42 mV at the five corners and the four crossings. The 10 pF MIM stays, since 2.5 pF put the high edge at +1.19 mV at ff_hot.
@@ -157,7 +159,7 @@ Three copies also ran the edges bench with 30 samples, through scratch copies of
 
 A second, independent copy, with its own output stage above the core next to the axis and vss shields beside the latch bars (tail switch 6.8 um, input devices 7.2 um, latch NMOS 2.4 um, latch PMOS 2.8 um, inverter PMOS 1.05 um, xset 1.6 um, load halves 19.2 um and tail halves 16.2 um), reached 0.490 ns at ss_hot and 0.492 ns at ss_cold over 30 samples, with 3 sigma within 6.4 mV and 136.9 uA for both comparators with their buffers at ss_hot (edges bench at those two corners on its extracted netlist, design time). It left 8 ps of margin and was dropped for V14.
 
-**The landed comparator (V14).** circuits/comparator.spice and layout/comparator.tcl now hold V14, and signoff/alnsmc.toml simulates its merged extracted netlist at the top level, without the estimated wire loads. signoff/comparator.toml reads decision_alone at the output of the top level's sg13g2_buf_4 with the register's 31 fF, against the register's 0.5 ns input delay, instead of at the comparator's own output against 0.4 ns. `signoff run signoff/comparator.toml` finds the cell DRC and LVS clean (31 devices and 6 ports match), a trip error of -0.015 mV at every corner, and the figures below. The edges figures come from `signoff sim signoff/alnsmc.toml edges --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30 -j 2` on the landed netlist.
+**The landed comparator (V14).** circuits/comparator.spice and layout/comparator.tcl held V14 until V15 below, and signoff/alnsmc.toml simulates its merged extracted netlist at the top level, without the estimated wire loads. signoff/comparator.toml reads decision_alone at the output of the top level's sg13g2_buf_4 with the register's 31 fF, against the register's 0.5 ns input delay, instead of at the comparator's own output against 0.4 ns. `signoff run signoff/comparator.toml` finds the cell DRC and LVS clean (31 devices and 6 ports match), a trip error of -0.015 mV at every corner, and the figures below. The edges figures come from `signoff sim signoff/alnsmc.toml edges --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30 -j 2` on the landed netlist.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -201,6 +203,20 @@ The planted fault preamplifier_load (tests/faults/preamplifier_load.patch, one l
 At 0.1 mV the first decision after the step leaves the output where it was, and the next one flips it. Between 1.2 and 0.15 mV the time grows by 50 to 70 ps for each factor of e in the overdrive. The alone bench, which alternates sides at every clock, reads 0.440 ns at ss_hot and 1.2 mV, so decision_alone is read on the slow side of these figures.
 
 **Decisions alternate near the trip point.** With a constant input held from 0.6 mV below to 0.2 mV above the threshold at ss_hot, the landed comparator decides high and low on alternate clocks. At 0.8 mV below it stays low and at 0.4 mV above it stays high (scratch copy of the alone bench with the input held for 60 clocks, design time). The drawn comparator of bc9c5a8 stays low up to 0.2 mV above and decides two high, two low at 0.4 mV. An input that rises slowly from below first flips the output 0.28 mV below the threshold. The band sits within the edge rows, and we have not traced its cause.
+
+**V15: the preamplifier pair halved.** On V14 the transistors' step at tt took 45.2 ns where the schematic comparator of bc9c5a8 took 17.7 ns. vreg climbs back into the window at about 6 mV/ns, and the latch sees it through the preamplifier: the phase of the preamplifier's gain at 1 MHz gives the delay that a ramp sees at an and ap, 0.93 ns at tt and 1.04 ns at ss_cold on the drawn V14, half a clock. The low comparator then asks for an eighth unit with vreg 5.2 mV above vthl, and the array overshoots past vthh. The capacitance at an and ap is mostly the pair's own drain and gate overlap and its wiring. Each variant below was an AC run of the tracking state (clock low) on the schematic at tt and ss_hot, scratch decks, design time:
+
+| Variant | Gain at tt, ss_hot | Delay to a ramp at tt, ss_hot (ns) |
+|---|---|---|
+| V14 (pair 60 um, loads 2 x 20 um) | 5.31, 4.26 | 0.755, 0.826 |
+| loads 2 x 16 um | 4.64, 3.75 | 0.657, 0.724 |
+| pair 30 um in 12 fingers of 2.5 um | 4.86, 3.94 | 0.494, 0.543 |
+| pair 30 um, loads 2 x 16 um | 4.21, 3.42 | 0.426, 0.471 |
+| pair 42 um at l = 0.35 um | 5.07, 4.10 | 0.576, 0.625 |
+
+The pair at 30 um keeps weak inversion and most of the gain, and costs no current, so V15 takes it, in the same twelve-unit common-centroid array with the units and dummies 2.5 um wide. The pair's own offset grows from about 1 to 1.4 mV sigma. Drawn and extracted (DRC and LVS clean in `signoff run signoff/comparator.toml`, design time), the delay to a ramp falls from 0.925, 1.010, 1.041, 0.845 and 0.824 ns to 0.733, 0.803, 0.818, 0.669 and 0.660 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot, and the gain from 5.31, 4.26, 5.56, 6.13 and 4.69 to 4.81, 3.89, 5.01, 5.49 and 4.25. The wiring on an and ap now carries about a third of the delay. decision_alone reads 0.447 ns at ss_cold (0.446 ns on V14). At ss_hot and 1.14 V the pair keeps 0.321 and 0.265 V across drain and source at the low and the high edge, against a V_DSsat of 0.139 and 0.140 V, and the tail carries 22.3 uA (operating point of the schematic, scratch deck, design time). The step at tt now recovers in 20.1 ns with seven units, and the other four corners recover within 0.01 ns of V14 (`signoff sim signoff/alnsmc.toml step` at the five corners on a scratch copy of the tree, design time). Both comparators with their buffers draw 142.7 to 144.2 uA at tt over 30 samples, against 145.5 uA on V14.
+
+The cost is offset at the fast corners, where the gain is lowest. At ff_hot, edge_high's 3 sigma about the mean rose from 10.56 to 12.24 mV, within 15 mV, and sample 21's high comparator trips 8.33 mV above vthh, past the end of the edges bench's ramp, which then reached 8 mV on each side. That run gave no value, and the bench's ramp now runs 16 mV to each side: the middle 16 mV at 0.5 mV a clock and the 8 mV beyond each end at 2 mV a clock, in the same 80 ns, so the bench's CPU time is unchanged (`signoff sim signoff/alnsmc.toml edges --corner ff_hot --samples 30`, design time).
 
 ## Digital loop
 
@@ -278,6 +294,8 @@ The top-level benches before and after the split (`signoff sim signoff/alnsmc.to
 
 **model_recovery on the drawn comparator.** With the drawn comparator at the top level the preamplifier's pole fell to 165 to 214 MHz, the transistors' step at tt grew from 17.7 to 45.2 ns, and model_recovery is missed at tt (55.9 %), ss_hot (35.9 %) and ff_hot, while the droop stays within 0.9 mV at every corner (`signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/model_final -j 2`, design time). At tt the transistors add an eighth unit on a decision 0.16 mV past the trip as the model sees it, where the model lies 1.09 mV past it and keeps seven. At ss_hot and ff_hot the model returns from the gate's ceiling late after the array's overshoot: forced along the transistors' vreg at ss_hot its analog current is 0.2 to 0.8 mA short from 124 to 130 ns, its vreg falls 3.6 mV deeper and two more units come on, and at ff_hot one more unit sets the model cycling between one and five units for the rest of the run. The bench first stopped with an error there, since measure/step.py fails on a run that ends outside the window, and it now gives such a model the whole 400 ns as a lower bound of its recovery (700 %) and prints model_settled = 0. The late return is the one that makes the second comparison droop 5.4 to 7.3 mV too deep. Neither form of the note above cures it at every corner, and it is not yet cured.
 
+**The gate's ceiling and the preamplifier's delay to a ramp.** Two changes brought model_recovery back within 15 % at the five corners. The model now lets the gate climb above its light-load level, where the pass device is nearly off, with a capacitance and a fully steered pull-up of its own, fitted on a fifth transient of the analog loop alone that starts at vthh + 10 mV (doc/model.md, the gate's ceiling). With it the late return from the ceiling went: ss_hot fell from 35.9 to 0.13 % and ff_hot from 700 to 0.09 %, while tt stayed at 55.9 % (build/work/model_s1, design time). At tt the miss was the eighth unit of the note above, and V15 removed it from the transistors. The model then missed ff_hot instead (71.2 %): its comparator saw vreg behind the 3-dB pole of the preamplifier's gain, 263 MHz or 0.60 ns there, while a ramp sees the sum of the preamplifier's time constants, 0.66 ns. At 6.7 mV/ns that is 0.4 mV, and the transistors' fifth unit at ff_hot was decided about 2 mV past the trip. The model now takes its lag from the phase of the preamplifier's gain at 1 MHz, where the phase is the group delay within 0.1 %. With both, model_recovery is 0.83, 0.12, 0.19, 1.45 and 0.08 % at tt, ss_hot, ss_cold, ff_cold and ff_hot, and model_second 1.65, 2.60 and 1.76 % at tt, ss_hot and ff_hot (`signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/model_s2 -j 4`, design time). Ramps replayed into the V14 comparator at tt (scratch decks, design time) needed 0.4 to 1.2 mV more lag than the 3-dB pole gave at 2 and 8 mV/ns, so even the group delay may fall 0.05 to 0.1 ns short of the transistors' lag.
+
 ## Benches
 
 **Static fall in steps.** A first descending staircase in 1 mA steps held for 150 ns counted two moves inside its measurement windows at tt. Neither was a limit cycle. The array only sources current, so after a step down vreg rises at the excess current over 1 nF and can take longer than the settling time to reach vthh, and the expected hand-off then lands inside the window. The fall is now a 1.5 us ramp, and the bench counts the moves beyond the net change (static.descent_extra), which a unit that leaves and comes back would raise.
@@ -293,6 +311,8 @@ The top-level benches before and after the split (`signoff sim signoff/alnsmc.to
 **Probing inside a drawn block.** Once power_array had its layout key, the polarity bench's probe v(xdut.xarray.xu0.gate) gave "no such vector", because signoff renames the probes of a drawn cell only where the deck places that cell itself. The bench probes the extracted net name, xu0_gate, and the row stands in signoff/pending as a tool limitation.
 
 **Timestep at ff_wcs.** With the 31 fF load on the comparators' buffers, the edges bench stopped with 'timestep too small' on clk at the first clock edge at ff with worst-case passives, a crossing outside CI. A 20 ps step limit on its transient runs it, and left every figure at the five sign-off corners unchanged (nominal runs), at 55% more CPU time.
+
+**CPU time on the drawn comparator.** The CI run of commit 9206ea6 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running) took 215.1 minutes of user CPU time and 1.5 of system time against the budget of 150: ngspice's analysis time summed to 3301 s for static, 2641 s for edges, 1585 s for regulate, 1268 s for model, 1212 s for step, 887 s for ripple, and less for the rest, and the static run at tt took 685 s against the 10 minutes that one run may take. At commit 03b92a9 the same benches had taken about 40 % of that. A quiet rerun of the step at tt took 105 s against 122 s in that run, so running eight at once costs about 16 %. A step at tt spends 89 % of its time loading the devices' equations, over some 88 accepted time points a clock cycle: about 50 within 0.1 ns of the two clock edges and one every 100 ps between them. Neither KLU nor device bypass changed the time. Trapezoidal integration, with the step limit raised from 100 to 250 ps, took the step bench from 105 s to 62 to 74 s a corner, and moved its figures by at most 0.01 ns and 0.02 mV at the five corners against gear with 100 ps (scratch copies of benches/step.sp, `signoff sim ... step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, design time). The clocked top-level benches and the model bench's second comparison now use both. The edges bench, which runs the comparators alone with reltol 1e-4, keeps gear, and its 20 ps step limit (the note above) now applies only at the crossings, where benches/crossings.toml sets it: at tt the ramp run took 11.3 s instead of 16.4 s, with the same trips within 0.01 mV and the same decision time. The schematic comparator in place of the drawn one was not faster (9.6 s against 8.2 s for the same run).
 
 ## Datasheet benches
 

@@ -8,7 +8,7 @@ The model's state is the capacitor voltage, vreg as the comparators see it, the 
 
 **Power array.** With the units 0 to n-1 on, the array supplies I_off(vreg) + I_0(vreg) + ... + I_n-1(vreg). Each unit's current is its own table against vreg (0.6 to 1.1 V in 5 mV steps) at three supplies (the corner's vdd and ±60 mV), less the leakage I_off of the array with every unit off. The model interpolates linearly in both.
 
-**Comparators.** At every rising clock edge the low comparator raises up when v_s + n < vthl + offset, and the high one raises down when v_s + n > vthh + offset. The noise n is drawn afresh for every decision from a normal distribution with the comparator's input-referred noise. The offset is the trip error that a slow ramp finds against the ideal threshold, so it already holds the kickback's mean shift of the threshold net, which the bench also measures on its own for the record. v_s is vreg as the latch sees it, behind the preamplifier's pole f_pre, dv_s/dt = 2π f_pre (vreg - v_s). f_pre is 165 to 214 MHz on the drawn comparator, so a vreg that climbs back at 6 mV/ns is decided 4.5 to 5.8 mV low. On the earlier schematic comparator (380 MHz at ff_hot), ten ramps through vthl at 6 mV/ns, each 0.2 ns later against the clock, put the transistors' own lag between 0.32 and 0.52 ns, around the pole's 0.42 ns (a scratch copy of the comparator deck, design time).
+**Comparators.** At every rising clock edge the low comparator raises up when v_s + n < vthl + offset, and the high one raises down when v_s + n > vthh + offset. The noise n is drawn afresh for every decision from a normal distribution with the comparator's input-referred noise. The offset is the trip error that a slow ramp finds against the ideal threshold, so it already holds the kickback's mean shift of the threshold net, which the bench also measures on its own for the record. v_s is vreg as the latch sees it, behind one pole with the preamplifier's delay to a ramp t_pre, dv_s/dt = (vreg - v_s) / t_pre. A vreg that moves at a steady rate reaches the latch t_pre late, where t_pre is the group delay of the preamplifier's gain far below its poles, the sum of its time constants. The noise deck reads it from the phase φ of the gain from vreg to the latch's inputs at 1 MHz, t_pre = -φ / (2π · 1 MHz). On the drawn comparator t_pre is 0.66 to 0.82 ns, so a vreg that climbs back at 6 mV/ns is decided 4 to 5 mV low. The 3-dB pole of the same gain (207 to 263 MHz) gives a time constant 0.05 to 0.12 ns shorter, since the latch's input capacitance adds a second pole, and with it the model kept four units at ff_hot where the transistors took five (design notes, loop model).
 
 A decision reaches the register's pin through the output latch and the buffer, and it takes longer the closer v_s + n lies to the trip. The bench measures this time at each corner for both comparators and both directions of the output, at overdrives of 1 to 50 mV, and the model interpolates it in log(overdrive). Below 1 mV it follows the latch's regeneration, t = t_0 + τ ln(v_0 / v), with τ from the three smallest overdrives. The deck stays 1 mV clear of the trip, because a drawn comparator held within about 0.5 mV of it may decide high and low on alternate clocks, and then an input swapped across the trip at every clock need not swap the output (design notes, comparator). The output holds its last decision, so only a swap can be late. The routed register samples up and down at two deadlines after the rising edge, one at its clock gate and one at its flip-flops:
 
@@ -50,7 +50,7 @@ The model bench (`python3 -m model.bench`, bench `model` with `cell = ["comparat
 | C, I_pull0, τ and k of the pass gate, and C_top and I_top above its light-load gate | slew.sp: analog loop with vreg forced from the light-load and the mid-load level down to vthl, once in 0.2 ns and once at 10 mV/ns (a 10 mA step into 1 nF), and from vthh + 10 mV down to vthl in 0.2 ns | five transients, then a fit in two stages |
 | DC gain, unity gain and phase margin at 0.1 mA and at full analog load | loop.sp: the loop broken at vsense as benches/loop.sp breaks it, array frozen at zero units | DC sweep for the full load, then AC |
 | Comparator offsets and kickback mean | comparator.sp: both comparators on an 80 ns ramp through their thresholds, with the top level's threshold feed and buffers | transient, as benches/edges.sp |
-| Comparator input noise and preamplifier pole | noise.sp: the low comparator held in its tracking state (clock low) | .noise and AC, the pole at 3 dB below the DC gain |
+| Comparator input noise and preamplifier delay to a ramp | noise.sp: the low comparator held in its tracking state (clock low) | .noise and AC, the delay from the phase of the gain at 1 MHz, and the 3-dB pole for the record |
 | Decision time against overdrive | decision.sp: 14 copies of the comparator, each with the top level's threshold feed, buf_4 and 31 fF, the input swapped across its own trip point 0.3 ns after every rising edge, at 1, 1.5, 2, 5, 10, 20 and 50 mV | transient, rising clock to the buffer output at half supply, the mean of two rises and two falls |
 | Deadlines of the register's inputs | circuits/register.spice and rtl/register_cosim.sv | read from the files |
 | Driver delay | driver.sp: on<0> pulsed with vreg held at V_REF | transient, 1 ps steps |
