@@ -274,7 +274,8 @@ E1 to E5 came from reading the netlists, the extracted wiring and the CI run aft
 and the drawn comparator, with block benches and scratch copies of the top-level benches at single
 corners. F1 to F5 came from a reading of the restated current and timing budgets, checked against the
 flow's slacks and the design notes. D4 and M5 are the earlier findings on the register's timing that F1
-completes.
+completes. The figures in the last column come from the CI run of commit 89fa04c unless a row says otherwise;
+"design time" marks a scratch or single-bench run.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +294,9 @@ completes.
      - The wrapper takes each decision twice (F1).
      - As F1. The step, ripple, static and polarity benches were rerun with the split bridges at tt and
        ss_hot (doc/design_notes.md, digital loop). At 0.1 mV of overdrive at ss_hot the drawn comparator
-       decides one clock late; at 0.15 mV it reaches the register pin in 0.51 ns.
+       (V14) decides one clock late; at 0.15 mV it reaches the register pin in 0.51 ns. On V15, with
+       the preamplifier pair halved, that scratch deck was not rerun; its decision at 1 mV takes 0.445
+       to 0.452 ns at ss_hot in the model bench's decision deck.
    * - M5
      - ss_hot, a withdrawal 0.53 to 0.9 ns after the rising edge. With the same delay on every copy of up
        and down the simulated clock gate saw the withdrawal too late and repeated the move.
@@ -320,8 +323,8 @@ completes.
      - The iq bench ramps into the top of the analog range and reads the cycles before the first up
        decision. Thirteen levers on the analog loop were compared (doc/design_notes.md, analog loop).
        None keeps every row, so no lever was taken, and the row stands in signoff/pending.
-     - Row controller_current, the largest of the iq bench's three phases: 414.6 uA at the top (6.53 mA,
-       tt, design time, extracted core with the drawn comparator), missed and pending.
+     - Row controller_current, the largest of the iq bench's three phases: 413.4 uA at the top (6.55 mA,
+       tt, CI run of commit 89fa04c, extracted core with the drawn comparator), missed and pending.
    * - F4
      - tt, the new iq phase: a ramp to a fixed load stops short of the top or passes it, and once a unit
        is on the reading falls by about 16 uA.
@@ -336,9 +339,10 @@ completes.
      - serious
      - signoff/crossings.toml holds the loop's margin at ss, 1.32 V, 0 C and at ff with worst-case
        passives, 1.32 V, 0 C, and CI runs it. The comparator was repaired first: its preamplifier tail
-       went from 41 to 26 uA to pay for the larger latch.
+       went from 41 to 26 uA to pay for the larger latch, and its pair from 60 to 30 um (V15), which
+       cost no current.
      - Rows phase_margin_ss_high_cold and phase_margin_ff_wcs (min 45 degrees): 46.43 and 49.15 degrees
-       (design time).
+       (signoff/crossings.toml in the CI run of commit 89fa04c).
    * - E2
      - ss_hot, the drawn comparator with sg13g2_buf_4 and 31 fF: the register pin is reached 0.676 ns
        after the rising edge at 1.2 mV (0.723 ns over 30 samples), against 0.527 ns, and decision_alone
@@ -348,8 +352,9 @@ completes.
        axis, with out and outb on short bars (about 5.6 fF of wiring each and 1.3 fF between them, from
        10 fF and 4.5 fF), on and op on metal4 columns, a stronger latch and output latch, and a longer
        preamplifier tail. The top level simulates the drawn comparator.
-     - Row decision_alone in signoff/comparator.toml, 0.446 ns at worst (ss_cold). decision_time on the
-       drawn comparator at the top level, 0.463 ns at worst over 30 samples at five corners (design time).
+     - Row decision_alone in signoff/comparator.toml, 0.447 ns at worst (ss_cold, V15). decision_time on
+       the drawn comparator at the top level, 0.467 ns at worst over 30 samples at five corners (ss_hot,
+       sample 21), CI run of commit 89fa04c.
    * - F2
      - A fallback that put a slow drawn comparator at the top level with the SDC still at 0.5 ns would
        leave flow_setup passing against an arrival the project's own record contradicts.
@@ -364,13 +369,16 @@ completes.
      - The model carries the pass gate as a state that slews on the sinks less a decaying pull-up, fitted
        at each corner from transients of the analog loop alone from light load and from mid-load
        (doc/model.md).
-     - The model bench prints the slew fit against the transistors' transient; model_recovery.
+     - The model bench prints the slew fit against the transistors' transient; model_recovery, met at the
+       five corners within 1.5 % (CI run of commit 89fa04c), once the model also carried the gate's
+       ceiling and the preamplifier's delay to a ramp (doc/design_notes.md, loop model).
    * - F5
      - ss_hot, a 3 to 10 mA step as a second comparison could pass or fail on how the hand-off settled.
      - serious
      - The second comparison starts the model from the transistors' state one clock before each step, on
        a step down that empties the array and a step up from it.
-     - Row model_second (model.second_error_pct, at most 15 % at tt, ss_hot and ff_hot).
+     - Row model_second (model.second_error_pct, at most 15 % at tt, ss_hot and ff_hot): 0.89, 2.63 and
+       1.79 % (CI run of commit 89fa04c).
    * - E4
      - 0.04 mA, the extracted loop: the follower keeps 26 to 38 % of the fixed sink, not the eighth that
        the pull-up's comment stated.
@@ -381,5 +389,8 @@ completes.
    * - E5
      - The records of `make step-down` and `make step-mismatch` dated from before the steered pull-up.
      - minor
-     - Both targets were rerun on the steered loop with the drawn comparator and the split bridges.
-     - doc/step_down.md and doc/step_mismatch.md.
+     - Both targets were rerun on the steered loop with the drawn comparator (V15) and the split
+       bridges, at commit 89fa04c.
+     - doc/step_down.md (every corner back within 1006 ns) and doc/step_mismatch.md (ss_hot within
+       87.0 ns; at ff_hot 9 of 30 samples cycle and 5 end outside the window, which
+       signoff/pending holds as step_ff_hot_cycle).

@@ -94,7 +94,7 @@ def test_worst_figure_and_corner_in_either_order(config, reverse):
         droop, margin = droop[::-1], margin[::-1]
     lines = lines_of(config, "\n".join(droop + margin) + "\n")
     assert row_of(lines, "Droop for the load step") == [
-        "Droop for the load step", "at most 200", "68.97", "mV", "ss_hot", "met", "extracted core, comparator schematic"]
+        "Droop for the load step", "at most 200", "68.97", "mV", "ss_hot", "met", "extracted core, kit netlist of sg13g2_buf_4"]
     assert row_of(lines, "Analog loop phase margin")[1:6] == ["at least 45, at most 180", "53.66", "deg", "ff_cold", "met"]
 
 

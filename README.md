@@ -20,46 +20,60 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-doc/datasheet.md is the datasheet. It holds every row with its limit, worst figure, corner and netlist, the interface rules, the known limits and the main curves. The figures below are the specification's own rows from the same run, the CI run of commit 03b92a9 on 2026-12-22 (`.ci/run` on a fresh clone, the run under Run times). Each worst figure is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. The power array and the analog loop are drawn and the top-level benches simulate their extracted netlists, while the comparators, drawn but not yet fast enough, stay schematic with estimated wire loads, so every top-level figure comes from the extracted core with schematic comparators.
+doc/datasheet.md is the datasheet. It holds every row with its limit, worst figure, corner and netlist, the interface rules, the known limits and the main curves. The figures below are the specification's own rows from the same run, the CI run of commit 89fa04c on 2026-12-23 (`.ci/run` on a fresh clone, the run under Run times). Each worst figure is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. All three drawn cells are simulated from their extracted netlists, so every top-level figure comes from the extracted core with the drawn comparator; signoff marks those rows "on the schematic" because the kit's sg13g2_buf_4 behind each comparator has a netlist and no layout.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| Return into the dead-zone after the 0.1 to 10 mA step | 100 ns | 59.2 ns | ss_hot | transistors |
-| Array frozen after the step | 200 ns | 61.0 ns | ss_hot | transistors |
-| Droop for the step | 200 mV | 79.6 mV | ss_hot | transistors |
+| Return into the dead-zone after the 0.1 to 10 mA step | 100 ns | 61.0 ns | ss_hot | transistors |
+| Array frozen after the step | 200 ns | 63.0 ns | ss_hot | transistors |
+| Droop for the step | 200 mV | 88.5 mV | ss_hot | transistors |
 | Static \|V_REG − 0.9 V\|, 0.1 to 10 mA, array frozen | 30 mV | 22.9 mV, 0 moves | ff_hot | transistors |
-| Ripple at 5 mA, peak to peak, 200 cycles | 10 mV | 0.039 mV, 0 moves | ff_cold | transistors |
+| Ripple at 5 mA, peak to peak, 200 cycles | 10 mV | 0.031 mV, 0 moves | ff_cold | transistors |
 | Analog loop phase margin, 0.04 mA to full analog current | 45° | 52.3° | ff_cold | extracted analog loop |
-| Controller current | 400 µA | 343.9 µA | tt | transistors |
-| Dead-zone edge error, mean and 3σ of 30 samples | 15 mV | 7.3 mV | ff_hot | comparator schematic |
+| Controller current, top of the analog range | 400 µA | 413.4 µA, missed | tt | transistors |
+| Dead-zone edge error, mean and 3σ of 30 samples | 15 mV | 12.2 mV | ff_hot | extracted comparator |
 | Weakest unit at 0.9 V | 0.75 mA | 0.8645 mA | ss_hot | extracted power array |
 | Pass device full current over one unit's | 2 | 3.68 | ff_hot | extracted core |
-| Model recovery time against transistors | 15 % | 10.0 % | ss_cold | model and transistors |
+| Model recovery time against transistors | 15 % | 1.46 % | ff_cold | model and transistors |
 | Register setup and hold slack, slow and fast, 5% derate | 0 ns | 0.000 ns and 0.205 ns | flow | routed register |
 | Routing and DRC violations of the register | 0 | 0 | flow | routed register |
-| Supply rejection at 1 MHz (stretch) | 15 dB | 10.2 dB, missed | ss_hot | transistors |
-| Model worst droop, 1,000 random steps (stretch) | 180 mV | 78.3 mV | ss_hot | model |
+| Supply rejection at 1 MHz (stretch) | 15 dB | 10.1 dB, missed | ss_cold | transistors |
+| Model worst droop, 1,000 random steps (stretch) | 180 mV | 80.1 mV | ss_hot | model |
 
-The run ends SIGNOFF OPEN for signoff/alnsmc.toml. One row of our own is missed and stands in `signoff/pending` with its best figure and reason: unit_latency (the falling clock edge to a unit's gate, 0.996 ns against 0.3 ns once the routed register's delay is in). light_load, vreg at 0.1 mA with every unit off, is now met (16.4 mV at ff_hot, mean and 3σ of 30 samples, against 20 mV). Every planted fault was caught (4 of 4). signoff/power_array.toml and signoff/analog_loop.toml, with DRC, LVS and extraction of their drawn cells, end SIGNOFF PASS. signoff/comparator.toml ends SIGNOFF OPEN: the drawn comparator is DRC and LVS clean and trips within 0.39 mV, but decides in 0.544 ns against 0.4 ns at ss_hot (row decision_alone, pending). Only a run whose last line reads SIGNOFF PASS is signed off.
+The run ends SIGNOFF OPEN for signoff/alnsmc.toml. Two rows are missed and stand in `signoff/pending` with their best figures and reasons: controller_current (413.4 µA against 400 µA at the top of the analog range, which the iq bench now reads) and unit_latency (the falling clock edge to a unit's gate, 0.989 ns against 0.3 ns once the routed register's delay is in). Every other row of the specification and of our own is met, among them decision_time on the drawn comparator (0.467 ns at worst over 30 samples at five corners, against the register's 0.5 ns input delay), light_load (16.4 mV at ff_hot against 20 mV), model_second (2.63 % at ss_hot) and register_deadline (0.0003 ns of room). Every planted fault was caught (4 of 4). signoff/power_array.toml, signoff/analog_loop.toml and signoff/comparator.toml, with DRC, LVS and extraction of their drawn cells, and signoff/crossings.toml, with the loop's phase margin at its two cold crossings, end SIGNOFF PASS. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-The register's setup slack is met with little room. Its falling clock edge reaches on[15:0] 0.917 ns after the clk port at the slow library (1.08 V, 125 C) with the 5% derate, against the 0.92 ns that the half period leaves after the unit's driver, and the flip-flops' data arrive 0.027 ns early (report_checks on the routed design of `make flow`, which the CI run's flow bench repeats). The enable latch borrows time, which OpenSTA reports as a slack of exactly 0. doc/design_notes.md lists the clock trees that were tried. The transistor benches carry the routed 0.917 ns in the register's d_cosim model.
+The step at ff_hot recovers in 50.0 ns without mismatch, but under mismatch the array can cycle between one and five units there (step_ff_hot_cycle in signoff/pending, and the step-mismatch row under Runs outside CI), which no CI row holds, since recovery_mismatch runs at ss_hot.
+
+The register's setup slack is met with little room. Its falling clock edge reaches on[15:0] 0.917 ns after the clk port at the slow library (1.08 V, 125 C) with the 5% derate, against the 0.92 ns that the half period leaves after the unit's driver, and the flip-flops' data arrive 0.027 ns early (report_checks on the routed design of `make flow`, which the CI run's flow bench repeats). The enable latch borrows time, which OpenSTA reports as a slack of exactly 0. doc/design_notes.md lists the clock trees that were tried. The transistor benches carry the routed 0.917 ns in the register's d_cosim model, and the wrapper takes up and down at the routed register's two deadlines, 0.5649 ns at its clock gate and 0.5273 ns at its flip-flops after the rising edge.
+
+### Controller current
+
+The controller's current at the top of the analog range, where the iq bench's top phase reads it (tt, 6.55 mA, every unit off), from the same CI run. The iq bench meters the whole controller; the comparators' share is the edges bench's reading of both comparators with their buffers at tt without mismatch, and the rest is the analog loop with the unit drivers, whose inverters draw 0.014 µA at rest (a metered scratch copy of the iq deck, design time).
+
+| Block | Current at the top phase | Share |
+|---|---|---|
+| Both comparators with their sg13g2_buf_4 | 141.9 µA | 34 % |
+| Analog loop (bias, OTA with its steered pull-up, adaptive follower) and unit drivers | 271.5 µA | 66 % |
+| Controller (iq bench) | 413.4 µA | against 400 µA |
+
+At 0.1 mA and at 10 mA the controller draws 330.3 and 347.9 µA (the iq bench's other two phases). The analog loop's own current rises with its load, mostly through the 1:3 adaptive sink. doc/design_notes.md (analog loop) compares thirteen levers; none keeps every row, so the row stays open.
 
 ![Load step at tt and ss_hot](doc/plots/datasheet_step.png)
 
 ### Schematic against extracted
 
-The same rows on the schematics (`signoff sim signoff/alnsmc.toml step static loop iq units --schematic --samples 0` at commit 03b92a9, design time) and on the extracted core in the CI run of 03b92a9. Both columns keep the comparators' schematic, and both carry the register's routed 0.917 ns. The drawn blocks' schematics no longer hold estimated wire loads.
+The same rows on the schematics of all three drawn cells (`signoff sim signoff/alnsmc.toml step static loop iq units --schematic --samples 0 -j 3` on the clean clone of commit 89fa04c that the CI run built, design time) and on the extracted core with the drawn comparator in the CI run of 89fa04c. Both columns carry the register's routed 0.917 ns and its two deadlines, and the drawn blocks' schematics hold no estimated wire loads.
 
 | Figure | Schematic | Extracted core | Corner |
 |---|---|---|---|
-| Recovery after the 10 mA step | 59.42 ns | 59.20 ns | ss_hot |
-| Droop | 75.96 mV | 79.62 mV | ss_hot |
+| Recovery after the 10 mA step | 61.05 ns | 61.00 ns | ss_hot |
+| Droop | 84.75 mV | 88.54 mV | ss_hot |
 | Static error | 22.91 mV | 22.91 mV | ff_hot |
 | Phase margin | 53.60 deg | 52.32 deg | ff_cold |
-| Controller current | 343.9 µA | 343.9 µA | tt |
+| Controller current at the top phase | 414.0 µA | 413.4 µA | tt |
 | Weakest unit current | 0.8645 mA | 0.8645 mA | ss_hot |
 
-Only capacitance is extracted, so the DC figures agree. The extracted loop carries 51.1 fF of wiring on the OTA output and the follower's 80.7 fF p-well junction on the pass gate, which the schematic lacks, so its margin is 1.3 degrees lower and its droop 3.7 mV higher. With one device per finger, as Magic writes them, the earlier loop's margin at ff_cold was 49.1 degrees. layout/README.md says why the configurations merge the fingers.
+Only capacitance is extracted, so the DC figures agree. The extracted loop carries 51.1 fF of wiring on the OTA output and the follower's 80.7 fF p-well junction on the pass gate, which the schematic lacks, so its margin is 1.3 degrees lower and its droop 3.8 mV higher. The extracted comparator's wiring on an and ap lengthens the preamplifier's delay to a ramp from 0.49 to 0.73 ns at tt (design notes, comparator); at ff_cold the schematic's step recovers in 8.0 ns against 10.2 ns. With one device per finger, as Magic writes them, the earlier loop's margin at ff_cold was 49.1 degrees. layout/README.md says why the configurations merge the fingers.
 
 The drawn cells (doc/plots, made by `make layout-plot`):
 
@@ -71,13 +85,13 @@ The drawn cells (doc/plots, made by `make layout-plot`):
 
 ### Runs outside CI
 
-Longer runs are make targets. Each writes its results, failures too, to the document named in the table. Each row names the commit of its run, on a clean checkout. Runs at commit 131f1aa are of the analog loop before its steered pull-up (commit 7e8a4aa), and have not been rerun since.
+Longer runs are make targets. Each writes its results, failures too, to the document named in the table. Each row names the commit of its run, on a clean checkout. Runs at commit 131f1aa are of the analog loop before its steered pull-up (commit 7e8a4aa), and the run at 7e8a4aa is before the drawn comparator; neither has been rerun since.
 
 | Target | What it runs | Result | Record |
 |---|---|---|---|
-| `make step-mismatch` | the step with mismatch in every block, 30 samples at ss_hot and at ff_hot | all 60 samples within 100 ns, worst 75.9 ns at ss_hot and 12.9 ns at ff_hot, no run failed (commit 131f1aa, marked dirty only by the record that the target was writing) | doc/step_mismatch.md |
+| `make step-mismatch` | the step with mismatch in every block, 30 samples at ss_hot and at ff_hot | at ss_hot all 30 within 100 ns, worst 87.0 ns; at ff_hot 16 of 30 recover within 52.3 ns, 9 cycle between one and five units for the whole 400 ns run (recovery 392 to 398.5 ns) and 5 end outside the window, so the target fails (commit 89fa04c, clean) | doc/step_mismatch.md |
 | `make regulator-mismatch` | power-up and load phases (regulate) and the static climb, 5 samples at ss_hot and at ff_hot | every sample holds the function row, worst 19.1 mV at ss_hot after the load phases, and the static error stays within 26.5 mV (ff_hot) with no array move (commit 7e8a4aa) | doc/regulator_mismatch.md |
-| `make step-down` | the 10 to 0.1 mA step at five corners | vreg back in the dead-zone within 816 ns at every corner, at worst at ss_cold after 103.8 mV of overshoot; at ff_cold no unit is on at 10 mA and vreg never leaves (commit 131f1aa) | doc/step_down.md |
+| `make step-down` | the 10 to 0.1 mA step at five corners | vreg back in the dead-zone within 1006 ns at every corner, at worst at ss_cold after 122.9 mV of overshoot, and at tt in 748 ns after 97.6 mV (commit 89fa04c, marked dirty only by doc/step_mismatch.md, which `make step-mismatch` had written two minutes before) | doc/step_down.md |
 | `make model-long` | the model over 10,000 cycles of a random tile load at five corners | worst droop 72.3 mV and worst overshoot 131 mV, at ss_hot; the slowest return 519 ns, after a step from 10 mA to idle; 354 array moves at ss_hot and none at ff_cold (commit 131f1aa) | doc/model.md |
 | `make model-deadzone` | the model with the dead-zone width from 10 to 50 mV, tt and ss_hot | at 10 mV the array limit-cycles at ss_hot (18.5 mV peak to peak at 5 mA); from 15 mV up it is frozen at every load, and the recovery at ss_hot falls from 131 ns at 10 mV to 51 to 65 ns from 30 mV up (commit 131f1aa) | doc/model.md |
 | `make model-mismatch` | the model with comparator and OTA offsets from 30-sample sigmas, 1,000 samples a corner | every sample recovers within 100 ns (90 ns at worst, ss_hot) and holds the static error within 30 mV (27.7 mV at worst); the array is frozen at every load in all samples but 5 of 1,000 at ss_hot, which move once, late (commit 131f1aa) | doc/model.md |
@@ -97,7 +111,7 @@ Longer runs are make targets. Each writes its results, failures too, to the docu
 
 ### Start-up
 
-rst_n must be held low after power-up until the analog loop alone has brought vreg above vthl. An early release turns on all sixteen units before vreg reaches the window, and vreg then overshoots to 1.07 V or more, which only the load can discharge. While rst_n is low only the pass device feeds vreg, so the load must stay below the pass device's current at vthl. The loop bench finds that current as full_ma, and its lowest value is 3.39 mA, at ss_hot, in the run above. We allow at most 2 mA of load while rst_n is low, and the reset bench powers up under exactly that load (vreg is 20.6 mV above vthl at the release at ss_hot). The regulate and reset benches release rst_n at 300 ns, after a 100 ns supply ramp, and regulate fails if vreg is still below vthl then. The other top-level benches start with the supply up from the operating point and release rst_n at 10 ns.
+rst_n must be held low after power-up until the analog loop alone has brought vreg above vthl. An early release turns on all sixteen units before vreg reaches the window, and vreg then overshoots to 1.07 V or more, which only the load can discharge. While rst_n is low only the pass device feeds vreg, so the load must stay below the pass device's current at vthl. The loop bench finds that current as full_ma, and its lowest value is 2.99 mA, at ss_hot, in the run above. We allow at most 2 mA of load while rst_n is low, and the reset bench powers up under exactly that load (vreg is 16.0 mV above vthl at the release at ss_hot). The regulate and reset benches release rst_n at 300 ns, after a 100 ns supply ramp, and regulate fails if vreg is still below vthl then. The other top-level benches start with the supply up from the operating point and release rst_n at 10 ns.
 
 The bias starts from a 10 ns, a 1 us and a 100 us supply ramp at every corner (rows startup_fast_bias, startup_bias and startup_slow_bias). On the 100 us ramp it follows the supply and arrives at 90 to 93 us (startup_slow.arrival_us in the run above).
 
@@ -107,12 +121,12 @@ The 50 mV window is shared by the comparator edge error, the analog loop's offse
 
 | Share | Budget | Measured | Bench |
 |---|---|---|---|
-| Comparator edge error, each edge | mean 1 mV, 3σ 6 mV | mean within 0.42 mV without mismatch; mean and 3σ within 7.3 mV (low edge, ff_hot) | edges, 30 samples at each corner |
+| Comparator edge error, each edge | mean 1 mV, 3σ 6 mV | mean within 0.48 mV without mismatch; mean and 3σ within 12.2 mV (high edge, ff_hot) | edges, 30 samples at each corner |
 | Analog loop offset | 3σ 4 mV | mean and 3σ within 2.6 mV | offset, 30 samples at each corner |
-| Ripple, peak to peak | 4 mV | at most 0.04 mV at 5 mA | ripple |
+| Ripple, peak to peak | 4 mV | at most 0.031 mV at 5 mA | ripple |
 | Analog loop swing over two unit steps | 24 mV | about 12 mV from 1.0 to 3.8 mA at tt (two 1.41 mA units), in the CI run of e757e93, before the steered pull-up | loop, its operating points |
 
-The comparator's mean and 3σ reach 7.3 mV at ff_hot, over its share and within the specification's 15 mV. At 0.1 mA, with every unit off, the steered pull-up holds vreg within 16.4 mV of V_REF at mean and 3σ of the OTA's offset (row light_load). The static error stays within the specification's 30 mV at every corner.
+The comparator's mean and 3σ reach 12.2 mV at ff_hot, twice its share and within the specification's 15 mV: at ff_hot the preamplifier has the least gain (4.25 on V15), so the latch's offset counts most, and halving the pair to shorten its delay raised the upper edge from 10.6 mV (design notes, comparator). At 0.1 mA, with every unit off, the steered pull-up holds vreg within 16.4 mV of V_REF at mean and 3σ of the OTA's offset (row light_load). The static error stays within the specification's 30 mV at every corner.
 
 ## Blocks
 
@@ -156,21 +170,22 @@ The runs outside CI are the targets under Runs outside CI. The datasheet's table
 
 ## Run times
 
-The whole CI run (`.ci/run` on a fresh clone of commit 03b92a9 with an empty HOME: install, build, layout, extraction, tests and the sign-off runs of the four configurations) took 962 s of wall time on 8 cores, which other runs shared, and ended SIGNOFF OPEN for alnsmc and comparator, with every failure on the pending list, and SIGNOFF PASS for power_array and analog_loop. The alnsmc run took 85.8 CPU minutes in its benches (ngspice's analysis time, the model bench's own CPU time and the flow's), and its planted faults 6.5 CPU minutes more. Each bench, summed over its runs:
+The whole CI run (`.ci/run` on a fresh clone of commit 89fa04c with an empty HOME: install, build, layout, extraction, tests and the sign-off runs of the five configurations) took 1350 s of wall time on 8 cores, with nothing else running, and 142.9 minutes of user CPU time and 1.0 of system time, within the budget of 150 CPU minutes. It ended SIGNOFF OPEN for alnsmc, with both failures on the pending list, and SIGNOFF PASS for power_array, analog_loop, comparator and crossings. The alnsmc benches took 130.4 minutes of ngspice's analysis time (the model bench's own CPU time, cpu_s, for model). Each bench, summed over its runs:
 
 | Bench | Runs | CPU time, all runs | Slowest run |
 |---|---|---|---|
-| static | 5 corners | 1461 s | 307 s |
-| edges | 30 samples and the nominal run at 5 corners | 1133 s | 11 s |
-| regulate | 5 corners | 703 s | 147 s |
-| step | 5 corners and 5 mismatch samples at ss_hot | 491 s | 57 s |
-| ripple | 5 corners | 386 s | 85 s |
-| model | 5 corners (block simulations, the transistor step and the model) | 302 s | 62 s |
-| offset | 30 samples at 5 corners | 253 s | 3 s |
-| reset | 5 corners | 181 s | 38 s |
-| iq | tt | 83 s | 83 s |
-| flow | once | 59 s | 59 s |
-| polarity | 5 corners | 46 s | 10 s |
-| loop, units, startup, startup_fast, startup_slow, psr, adaptive | 5 corners | 53 s | 4 s |
+| static | 5 corners | 2116 s | 471 s (tt) |
+| edges | 30 samples and the nominal run at 5 corners | 1498 s | 15 s |
+| regulate | 5 corners | 1066 s | 256 s (tt) |
+| model | 5 corners (block simulations, the transistor step, the second comparison at 3 corners and the model) | 851 s | 201 s (ss_hot) |
+| step | 5 corners and 5 mismatch samples at ss_hot | 667 s | 87 s (ff_hot) |
+| ripple | 5 corners | 596 s | 139 s (ss_cold) |
+| offset | 30 samples at 5 corners | 420 s | 4 s |
+| reset | 5 corners | 232 s | 53 s (ss_hot) |
+| iq | tt | 207 s | 207 s |
+| polarity | 5 corners | 90 s | 21 s (tt) |
+| flow | once | 83 s | 83 s |
+| loop, units, startup, startup_fast, startup_slow, psr | 5 corners | 81 s | 6 s |
+| adaptive | 5 corners (operating points, which print no analysis time) | not counted | |
 
-The planted faults rerun their rows: unit_half_width_model reruns the model bench at 5 corners (350 s), preamplifier_load the edges bench's nominal run at 5 corners (35 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml, signoff/analog_loop.toml and signoff/comparator.toml take under a minute each. The CPU times were taken with every core busy, and runs go faster on a quieter machine.
+The planted faults rerun their rows: unit_half_width_model reruns the model bench at ss_hot (172 s), preamplifier_load the edges bench's nominal run at 5 corners (42 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml, signoff/analog_loop.toml, signoff/comparator.toml and signoff/crossings.toml take about a minute together. The CPU times were taken with all eight cores busy: a quiet rerun of the step at tt took 105 s of analysis time where a busy one took 122 s, so runs go faster on a quieter machine. The clocked top-level benches integrate with the trapezoidal rule and a 250 ps step limit, which took about a third off them against gear and 100 ps (design notes, benches).

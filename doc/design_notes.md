@@ -92,6 +92,8 @@ The cycle is there without any lever too. The unchanged loop with the drawn comp
 
 With the V15 comparator (Comparator, V15), whose shorter preamplifier delay hides about 1 mV less of a 6 mV/ns climb, the drawn 15 kOhm lever was tried once more on a copy of the tree: the step at ff_hot still cycles between 1 and 5 units (recovery 394.9 ns, 89 moves), and at ss_hot it recovers in 63.4 ns (`signoff sim signoff/alnsmc.toml step --corner ff_hot,ss_hot --samples 0`, design time). The lever stays out.
 
+**The cycle at ff_hot in the model.** The model reproduces the cycle. On the CI run's parameters of commit 89fa04c, 200 lanes of the 0.1 to 10 mA step at ff_hot, each with its own comparator and loop offsets drawn from the 30-sample sigmas (1.9 mV low, 3.3 mV high, 0.85 mV loop, seed 7), left 36 lanes still moving the array after 350 ns and 18 ending outside the window, and the settled lanes took up to 251 ns; at tt, ss_hot, ss_cold and ff_cold no lane cycled (scratch script on the model, design time). The same lanes with a register that takes at most one down every other clock never cycled: ff_hot's worst recovery fell to 55.4 ns and ss_hot's from 83.0 to 73.4 ns (median 61.0 to 67.7 ns), with the droop unchanged at every corner. That rule would halve the rate at which units leave, and the polarity row polarity_down asks for 8 units removed in 10 cycles with vreg held 50 mV above V_REF, so it is not a fix as it stands; it shows that the cycle lives in the down-run after the overshoot, and that a register which waits for vreg to answer a down before the next one would end it.
+
 ## Comparator
 
 **Preamplifier for the kickback.** The StrongARM sat straight on the threshold nets, and its pair turned on at every rising edge, so both edges read 1.5 to 1.95 mV high at tt although the threshold net sat 0.8 mV low at the decision. A larger pair would have kicked harder. A resistor-loaded preamplifier (gain 4.7 to 7) now sits in front of the latch, and the nominal edge error is within 0.42 mV at the five corners and the four crossings. The 10 pF MIM stays, since 2.5 pF put the high edge at +1.19 mV at ff_hot.

@@ -60,7 +60,7 @@ The model bench (`python3 -m model.bench`, bench `model` with `cell = ["comparat
 
 The fit runs the model's own analog loop, vreg forced along each transient's waveform, for a grid of C, I_pull0 (as a share of the sink at the light-load gate), τ and k at once, nine values of each, and keeps the set whose root-mean-square error over the four transients from the light and the mid load, each over its own swing, is least. Three finer grids around the best follow. These four transients never take the gate above g_L or u above the light-load point, so C_top and I_top play no part in them. A second fit of the same kind then finds C_top and I_top (as a share of the sink at the ceiling) on the ceiling transient, with the first four held. The fit lands on an effective gate: C comes out at 460 to 710 fF, where an AC run of the forced gate at ff_hot gave 310 to 400 fF over its swing (scratch deck), since the coupled share k (0.18 to 0.41) takes part of the fall. At tt and the slow corners the fitted pull-up decays in 0.1 ns, the edge of its range, so it is in effect off after a step, and at the fast corners it holds 12 to 16 µA for 0.6 to 4.4 ns. A metered scratch copy of the loop at ff_hot showed 11 µA at light load, decaying with a time constant of about 3 ns after a 0.8 ns delay.
 
-ngspice has no periodic noise analysis, so the comparator noise is an estimate. We hold the clock low, where the preamplifier tracks its input and the latch is reset, integrate the preamplifier's differential output noise from 1 kHz to 100 GHz, and divide it by the preamplifier's low-frequency gain. The latch's input pair carries no current in this state, so its own noise is left out, and the estimate assumes that the latch samples the preamplifier's full noise bandwidth. It gives 130 to 192 µV rms on the drawn comparator, well below the 1.5 to 2.2 mV sigma of the comparator offsets under mismatch.
+ngspice has no periodic noise analysis, so the comparator noise is an estimate. We hold the clock low, where the preamplifier tracks its input and the latch is reset, integrate the preamplifier's differential output noise from 1 kHz to 100 GHz, and divide it by the preamplifier's low-frequency gain. The latch's input pair carries no current in this state, so its own noise is left out, and the estimate assumes that the latch samples the preamplifier's full noise bandwidth. It gives 164 to 239 µV rms on the drawn comparator (V15), well below the 1.6 to 3.3 mV sigma of the comparator offsets under mismatch (edges bench, 30 samples).
 
 ## The pass gate against the ramp
 
@@ -118,52 +118,51 @@ The model starts 2 ns before each step (one clock period, so that both clocks li
 
 The row's figure (second_error_pct) is the worst of the overshoot, droop and return errors, each |model - transistors| / transistors. The last entry is printed beside them but not judged: after the array's overshoot it is set by the last unit that comes off at vthh, a decision a fraction of a millivolt from the trip, as in the step at ff_hot above.
 
-In the run of Figures against the transistors (build/work/model_final):
+In the run of Figures against the transistors:
 
 | Figure | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| Units and analog current before the step down, transistors | 6, 1.59 mA | 13, 0.01 mA | 4, 0.30 mA |
-| Overshoot, transistors and model (mV) | 88.93, 88.71 | 136.55, 136.48 | 76.96, 76.88 |
-| Droop, transistors and model (mV) | 69.90, 67.03 | 84.13, 91.44 | 47.41, 52.85 |
-| Return, transistors and model (ns) | 29.60, 28.74 | 46.93, 47.59 | 21.41, 22.07 |
-| Last entry, transistors and model (ns) | 49.28, 67.92 | 99.10, 98.87 | 128.98, 55.75 |
-| Overshoot, droop and return errors (%) | 0.25, 4.11, 2.89 | 0.05, 8.69, 1.40 | 0.11, 11.48, 3.06 |
-| second_error_pct (%) | 4.11 | 8.69 | 11.48 |
-| Last entry error (%) | 37.8 | 0.2 | 56.8 |
+| Units and analog current before the step down, transistors | 6, 1.59 mA | 13, 0.01 mA | 3, 2.56 mA |
+| Overshoot, transistors and model (mV) | 88.94, 88.71 | 136.57, 136.49 | 58.89, 58.73 |
+| Droop, transistors and model (mV) | 63.42, 63.98 | 84.14, 86.35 | 47.03, 47.87 |
+| Return, transistors and model (ns) | 27.75, 27.91 | 46.94, 47.04 | 19.34, 19.27 |
+| Last entry, transistors and model (ns) | 47.23, 49.46 | 99.10, 98.83 | 52.87, 53.32 |
+| Overshoot, droop and return errors (%) | 0.26, 0.89, 0.60 | 0.06, 2.63, 0.22 | 0.26, 1.79, 0.35 |
+| second_error_pct (%) | 0.89 | 2.63 | 1.79 |
+| Last entry error (%) | 4.7 | 0.3 | 0.8 |
 
-model_second is met at its three corners, at worst 11.48 % at ff_hot. The overshoot is within 0.25 mV, since it is set by the array's descent and the load. The model droops 7.3 mV too deep at ss_hot and 5.4 mV at ff_hot: above the light-load level the linear loop's target still lags vreg through the pole at light load, which the transistors' OTA output does not once it is driven hard, the same late return from the gate's ceiling that misses model_recovery at ss_hot. The last entry is left out of the row for the reason above and misses by 38 and 57 % at tt and ff_hot. Note that `signoff sim` with all five corners named reports model_second as not measured at ss_cold and ff_cold, where the bench does not run the comparison, while `signoff run` judges the row at its own three corners.
+model_second is met at its three corners, at worst 2.63 % at ss_hot. The overshoot is within 0.25 mV, since it is set by the array's descent and the load. The model droops 2.2 mV too deep at ss_hot and 0.8 mV at ff_hot: above the light-load level the linear loop's target still lags vreg through the pole at light load, which the transistors' OTA output does not once it is driven hard. Before the gate's ceiling the model drooped 7.3 mV too deep at ss_hot and 5.4 mV at ff_hot, and the last entry missed by 38 and 57 % at tt and ff_hot; it is still printed beside the row and not judged, for the reason above. Note that `signoff sim` with all five corners named reports model_second as not measured at ss_cold and ff_cold, where the bench does not run the comparison, while `signoff run` judges the row at its own three corners.
 
 On the tree before the drawn comparator (build/work/model_all) the worst of the three errors was 6.87 to 9.28 %, and the ramp that the pass gate state replaced missed the droop at tt by 16.6 %, because it let the current rise from the first instant while the gate was still at its ceiling.
 
 ## Figures against the transistors
 
-The figures below come from `signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/model_final -j 2` at design time, on the circuits and layout of commit 59356f7 with the model of this document in the working tree. All three leaf cells were extracted, the drawn comparator with its faster latch among them, and the register had its split bridges. The transistor step is the step bench's own deck, measured by measure/step.py's compute, and the model's step is measured by the same function.
+The figures below are the model bench's in the CI run of commit 89fa04c (build/signoff/alnsmc/spec/model). All three leaf cells are extracted, the comparator is V15 with its preamplifier pair halved (design notes, comparator), and the register has its split bridges. The transistor step is the step bench's own deck, measured by measure/step.py's compute, and the model's step is measured by the same function.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Recovery, transistors (ns) | 45.16 | 61.00 | 27.30 | 10.18 | 49.97 |
-| Recovery, model (ns) | 19.91 | 82.89 | 27.25 | 10.03 | 400, not settled |
-| Recovery error (%) | 55.91 | 35.88 | 0.19 | 1.44 | 700.47 |
-| Droop, transistors (mV) | 57.09 | 88.54 | 70.36 | 38.94 | 47.77 |
+| Recovery, transistors (ns) | 20.08 | 61.00 | 27.30 | 10.18 | 49.97 |
+| Recovery, model (ns) | 19.91 | 60.92 | 27.25 | 10.03 | 50.01 |
+| Recovery error (%) | 0.83 | 0.13 | 0.19 | 1.46 | 0.09 |
+| Droop, transistors (mV) | 57.09 | 88.54 | 70.38 | 38.94 | 47.78 |
 | Droop, model (mV) | 56.57 | 89.11 | 70.79 | 38.76 | 46.96 |
-| Units after the step, transistors and model | 5, 7 | 8, 10 | 11, 11 | 3, 2 | 4, 1 |
-| Weakest unit at 0.9 V (mA) | 1.41 | 0.8645 | 0.9325 | 2.672 | 2.457 |
+| Units after the step, transistors and model | 7, 7 | 8, 8 | 11, 11 | 2, 2 | 4, 4 |
+| Second comparison, judged error (%) | 0.89 | 2.63 | not run | not run | 1.79 |
+| Second comparison, last entry error (%) | 4.73 | 0.28 | not run | not run | 0.84 |
+| Weakest unit at 0.9 V (mA) | 1.410 | 0.865 | 0.932 | 2.672 | 2.457 |
 | Full analog current over the weakest unit | 4.63 | 3.46 | 6.02 | 4.64 | 3.00 |
-| Worst droop of 1,000 random steps (mV) | 48.96 | 80.06 | 61.05 | 33.38 | 49.60 |
-| Random steps still outside after 200 ns | 5 | 7 | 52 | 0 | 3 |
-| CPU time of the bench (s) | 239 | 220 | 191 | 195 | 238 |
+| Worst droop of 1,000 random steps (mV) | 48.96 | 80.06 | 60.90 | 33.38 | 41.38 |
+| Random steps still outside after 200 ns | 3 | 8 | 6 | 0 | 4 |
+| Preamplifier delay to a ramp t_pre (ns) | 0.733 | 0.803 | 0.819 | 0.669 | 0.661 |
+| Preamplifier 3-dB pole (MHz) | 233 | 216 | 207 | 254 | 263 |
+| Comparator input noise (µV rms) | 185 | 239 | 171 | 164 | 229 |
+| CPU time of the bench (s) | 184 | 201 | 146 | 141 | 180 |
 
 The recovery error is |model - transistors| / transistors. Where the transistors' step never leaves the dead-zone (recovery 0), a ratio means nothing: when the model stays inside too, the error is 0 %, and when the model alone leaves, it is 100 %. A model that is still outside the dead-zone at the end of the run gets the whole 400 ns after the step as its recovery, a lower bound, and the bench prints model_settled = 0.
 
-The droop is within 0.9 mV of the transistors' at every corner, but model_recovery is missed at tt, ss_hot and ff_hot. In each case the two runs part on the way back through the window:
+model_recovery is met at the five corners, and the model ends the step with the transistors' unit count at every corner, its droop within 0.8 mV of theirs. Two changes brought it back (design notes, loop model). Without the gate's ceiling the model's analog current came back 0.2 to 0.8 mA short after the array's overshoot at ss_hot (35.9 %), and at ff_hot the model cycled between one and five units. With the ceiling but with the preamplifier's 3-dB pole as its lag, the model kept four units at ff_hot where the transistors took five (71.2 %). On the drawn comparator before V15, whose preamplifier delayed a ramp by 0.93 ns at tt, the transistors took an eighth unit at tt and recovered in 45.2 ns; on V15 they take seven and recover in 20.1 ns. The comparator's input noise rose with V15's smaller pair and lower gain, from 130 to 192 µV rms to 164 to 239 µV rms.
 
-- At tt the transistors take an eighth unit on the decision at 71.0 ns and overshoot past vthh. Through the model's own lag and trip their vreg lies 0.16 mV above the low comparator's trip at that edge, and the model's, 0.9 mV higher, 1.09 mV above it, so the model keeps seven units and settles at 19.9 ns. Such a decision is a matter of chance for a model that is 1 mV off (design notes, loop model).
-- At ss_hot the model follows the transistors within 0.6 mV through the droop, the climb to fifteen units and the array's descent, up to 122 ns. The analog current must then return from the gate's ceiling, and with vreg forced along the transistors' own waveform (a metered copy of the step deck) the model's current is 0.2 to 0.8 mA short from 124 to 130 ns. Its vreg falls 3.6 mV deeper, to 874.6 mV at 131 ns, and two more units come on.
-- At ff_hot the model's vreg is 4.0 mV below the transistors' at 98 ns, on its way back from the first overshoot with one unit on, and it takes a fifth unit where they take a fourth. From there the model cycles between one and five units to the end of the run, while the transistors settle at four. This run was not metered, so the late analog current is inferred from its likeness to ss_hot.
-
-The drawn comparator's preamplifier pole is 165 to 214 MHz, where the earlier schematic comparator had 289 to 380 MHz (build/work/model_all), so the comparators now see a vreg that climbs at 6 mV/ns 4.5 to 5.8 mV low. At tt the transistors' decision at 71.0 ns still asked for a unit with vreg 5.2 mV above vthl, and their step takes 45.2 ns where it took 17.7 ns on the earlier comparator.
-
-The pass gate's fit, on the same run (transients of the analog loop alone, the times after the middle of the 0.2 ns step of vreg):
+The pass gate's fit, on the same run (transients of the analog loop alone, the times after the middle of the 0.2 ns step of vreg; the ceiling transient starts at vthh + 10 mV):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -171,31 +170,28 @@ The pass gate's fit, on the same run (transients of the analog loop alone, the t
 | Light step, 10, 50 and 90 %, model (ns) | 2.60, 5.65, 6.90 | 2.10, 6.20, 8.60 | 2.75, 6.85, 8.35 | 2.65, 4.40, 5.15 | 2.30, 4.65, 5.70 |
 | Mid step, 10, 50 and 90 %, transistors (ns) | 0.40, 1.25, 2.25 | 0.40, 1.55, 3.65 | 0.35, 1.25, 2.20 | 0.40, 1.25, 2.70 | 0.45, 1.45, 3.25 |
 | Mid step, 10, 50 and 90 %, model (ns) | 0.15, 0.70, 1.95 | 0.20, 1.10, 3.15 | 0.10, 0.75, 1.65 | 0.20, 0.80, 2.15 | 0.20, 1.10, 3.20 |
-| Gate capacitance C (fF) | 533 | 711 | 496 | 462 | 533 |
-| Pull-up I_pull0 (µA) | 6.07 | 5.87 | 4.84 | 12.4 | 16.3 |
-| Pull-up decay τ (ns) | 0.1 | 0.1 | 0.1 | 0.59 | 4.4 |
+| Ceiling, 10, 50 and 90 %, transistors (ns) | 7.35, 10.90, 12.05 | 6.80, 11.75, 14.45 | 10.25, 15.30, 16.65 | 6.05, 8.10, 8.80 | 4.30, 6.85, 8.00 |
+| Ceiling, 10, 50 and 90 %, model (ns) | 7.10, 10.85, 12.15 | 5.95, 11.85, 14.40 | 10.55, 15.20, 16.80 | 6.00, 8.10, 8.85 | 4.40, 6.85, 7.90 |
+| Gate capacitance C, above the light-load gate C_top (fF) | 533, 300 | 711, 300 | 496, 169 | 462, 127 | 533, 533 |
+| Pull-up I_pull0, at the ceiling I_top (µA) | 6.07, 4.11 | 5.87, 6.01 | 4.84, 7.87 | 12.45, 11.75 | 16.28, 11.16 |
+| Pull-up decay τ (ns) | 0.10 | 0.10 | 0.10 | 0.59 | 4.42 |
 | Coupled share k | 0.200 | 0.300 | 0.175 | 0.237 | 0.412 |
-| Fit error, light step, mid step, light ramp, mid ramp (%) | 1.9, 5.9, 1.4, 5.4 | 2.3, 4.3, 1.7, 4.3 | 2.1, 6.1, 1.5, 7.0 | 0.8, 4.9, 0.8, 4.5 | 0.8, 3.2, 0.7, 2.8 |
-| Preamplifier pole f_pre (MHz) | 187 | 175 | 165 | 203 | 214 |
-| Comparator input noise (µV rms) | 148 | 192 | 136 | 130 | 183 |
+| Fit error, light step, mid step, light ramp, mid ramp, ceiling (%) | 1.9, 5.9, 1.4, 5.4, 1.3 | 2.3, 4.3, 1.7, 4.3, 2.1 | 2.1, 6.1, 1.5, 7.0, 1.2 | 0.8, 4.9, 0.8, 4.5, 0.8 | 0.8, 3.2, 0.7, 2.8, 0.7 |
 
 The comparators' decision times, clock pin to the buffer output, as the decision deck found them in the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Low comparator at 0.5 mV, rise and fall (ns) | 0.333, 0.319 | 0.474, 0.448 | 0.479, 0.437 | 0.197, 0.195 | 0.222, 0.227 |
-| Low comparator at 5 mV, rise and fall (ns) | 0.262, 0.269 | 0.394, 0.402 | 0.382, 0.387 | 0.170, 0.175 | 0.190, 0.198 |
-| Low comparator at 50 mV, rise and fall (ns) | 0.212, 0.223 | 0.310, 0.327 | 0.292, 0.306 | 0.142, 0.149 | 0.158, 0.166 |
-| High comparator at 0.5 mV, rise and fall (ns) | 0.324, 0.334 | 0.471, 0.500 | 0.478, 0.486 | 0.195, 0.196 | 0.214, 0.230 |
-| High comparator at 5 mV, rise and fall (ns) | 0.259, 0.270 | 0.388, 0.403 | 0.373, 0.387 | 0.169, 0.175 | 0.189, 0.198 |
-| High comparator at 50 mV, rise and fall (ns) | 0.208, 0.224 | 0.304, 0.327 | 0.284, 0.308 | 0.140, 0.150 | 0.156, 0.166 |
-| Overdrive below which a swap misses the flip-flops, low and high (mV) | 0.002, 0.002 | 0.10, 0.29 | 0.15, 0.21 | none | none |
-
-The last row is the larger of the rise and the fall, from the model's own curve. On this comparator only decisions within 0.3 mV of the trip come too late, at the slow corners, and the comparator noise (130 to 192 µV rms) spreads them over the clocks.
+| Low comparator at 1 mV, rise and fall (ns) | 0.295, 0.300 | 0.445, 0.449 | 0.439, 0.440 | 0.190, 0.194 | 0.213, 0.224 |
+| Low comparator at 5 mV, rise and fall (ns) | 0.261, 0.272 | 0.391, 0.405 | 0.377, 0.391 | 0.170, 0.177 | 0.190, 0.200 |
+| Low comparator at 50 mV, rise and fall (ns) | 0.210, 0.223 | 0.308, 0.326 | 0.288, 0.306 | 0.141, 0.149 | 0.158, 0.166 |
+| High comparator at 1 mV, rise and fall (ns) | 0.300, 0.297 | 0.452, 0.445 | 0.445, 0.435 | 0.194, 0.192 | 0.211, 0.227 |
+| High comparator at 5 mV, rise and fall (ns) | 0.262, 0.270 | 0.391, 0.403 | 0.375, 0.387 | 0.170, 0.175 | 0.189, 0.200 |
+| High comparator at 50 mV, rise and fall (ns) | 0.208, 0.224 | 0.303, 0.327 | 0.282, 0.307 | 0.140, 0.149 | 0.157, 0.166 |
 
 The random steps are 1,000 steps between loads drawn uniformly from 0.1 to 10 mA (seed 2026), each after 300 ns at its first load, with a 1 ns edge, watched for 200 ns. Steps down to a light load leave vreg above vthh with every unit off, and only the load discharges the capacitor, so some of them are still outside the dead-zone after 200 ns. Their recovery is left out of the worst recovery, which is a lower bound for those steps.
 
-The bench takes 191 to 239 CPU seconds a corner in the run above, beside other simulations. ngspice's own analysis time is 72 to 94 s for the transistor step, 55 to 69 s for the second comparison at its three corners and 30 to 44 s for the decision deck, and the other decks, the fit and the model's runs take the rest.
+The bench's CPU time is its own process time and its simulations', as it prints it (cpu_s), with eight runs sharing the machine.
 
 ![Model against transistors](plots/model_vs_transistors.png)
 
@@ -203,7 +199,7 @@ The plot was made by `make model-plot` at commit 131f1aa (exit 0, 87 s of wall t
 
 ## Rows and the planted fault
 
-The bench's figures feed four rows: model_recovery (recovery error at most 15 % at the five corners), model_droop (stretch, worst droop of the random steps at most 180 mV), and our own model_unit (the model's weakest unit at least 0.75 mA, the specification's unit current) and model_second (second_error_pct at most 15 % at tt, ss_hot and ff_hot). The fault unit_half_width_model plants tests/faults/unit_half_width.patch, rebuilds the layout and extraction, and must fail model_unit. On a patched copy of the project (`make layout extracted`, then the bench at the five corners, commit 131f1aa) the weakest unit fell to 0.443 mA at ss_hot and model_unit missed at tt, ss_hot and ss_cold (0.720, 0.443 and 0.475 mA), while model_recovery still held (5.9 % at worst), since the transistors and the model both took more of the halved units. The unit currents come from the array deck, which neither the pass gate state nor the decision time changes. On a copy of an earlier working tree than that of Figures against the transistors (the drawn comparator already at the top level, the analog loop with a trial source resistor in its adaptive sink) with the patch applied, `make layout extracted` and then `signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold --out build/work/model2_fault -j 2` in that copy (design time) gave model_unit missed at all three corners (0.720, 0.443 and 0.475 mA), so the fault is still caught. model_recovery held there (0.94 % at worst), since the halved units moved the transistors and the model alike.
+The bench's figures feed four rows: model_recovery (recovery error at most 15 % at the five corners), model_droop (stretch, worst droop of the random steps at most 180 mV), and our own model_unit (the model's weakest unit at least 0.75 mA, the specification's unit current, at ss_hot, where the specification rates a unit, as unit_current does) and model_second (second_error_pct at most 15 % at tt, ss_hot and ff_hot). The fault unit_half_width_model plants tests/faults/unit_half_width.patch, rebuilds the layout and extraction, and must fail model_unit. On a patched copy of the project (`make layout extracted`, then the bench at the five corners, commit 131f1aa) the weakest unit fell to 0.443 mA at ss_hot and model_unit missed at tt, ss_hot and ss_cold (0.720, 0.443 and 0.475 mA), while model_recovery still held (5.9 % at worst), since the transistors and the model both took more of the halved units. The unit currents come from the array deck, which neither the pass gate state nor the decision time changes. On a copy of an earlier working tree than that of Figures against the transistors (the drawn comparator already at the top level, the analog loop with a trial source resistor in its adaptive sink) with the patch applied, `make layout extracted` and then `signoff sim signoff/alnsmc.toml model --corner tt,ss_hot,ss_cold --out build/work/model2_fault -j 2` in that copy (design time) gave model_unit missed at all three corners (0.720, 0.443 and 0.475 mA), so the fault is still caught. model_recovery held there (0.94 % at worst), since the halved units moved the transistors and the model alike. Since model_unit runs at ss_hot alone, the fault reruns the model bench at that corner only, and the CI run of commit 89fa04c reports it caught.
 
 ## Make targets
 
@@ -279,7 +275,7 @@ Every sample recovers within 100 ns (90 ns at worst, at ss_hot) and holds the st
 
 - The decision time is the static one, measured with the input held for a clock, and below 1 mV of overdrive it is extrapolated. The overdrives are counted from the trip point that the comparator deck found on its ramp, which is known to about 0.1 mV. The kickback's dependence on the last decisions is left out.
 - The noise is the preamplifier's alone, estimated in the tracking state (see Parameters).
-- The analog loop has one pole, and its pass gate one slew. The pole at light load also delays the loop's target when vreg falls from far above the window, where the transistors' OTA output is driven hard and follows sooner, so the model droops 5.4 to 7.3 mV too deep after a step from there (Second comparison), and after the array's overshoot its analog current returns from the gate's ceiling late enough to miss model_recovery at ss_hot and ff_hot (Figures against the transistors).
+- The analog loop has one pole, and its pass gate one slew, with a capacitance and a pull-up of its own above the light-load gate. The pole at light load also delays the loop's target when vreg falls from far above the window, where the transistors' OTA output is driven hard and follows sooner, so the model droops up to 2.2 mV too deep after a step from there (Second comparison).
 - The tables of the make targets were made before the pass gate state, the decision time and the analog loop's steered pull-up, and have not been renewed.
 - vin is held at the corner's supply. The unit tables cover ±60 mV around it, but the analog loop's load line and AC figures are taken at the corner's supply only, so the model does not give supply rejection.
 - There is no clock feedthrough, so a frozen array leaves vreg perfectly still.
