@@ -8,7 +8,7 @@ The model's state is the capacitor voltage, vreg as the comparators see it, the 
 
 **Power array.** With the units 0 to n-1 on, the array supplies I_off(vreg) + I_0(vreg) + ... + I_n-1(vreg). Each unit's current is its own table against vreg (0.6 to 1.1 V in 5 mV steps) at three supplies (the corner's vdd and ±60 mV), less the leakage I_off of the array with every unit off. The model interpolates linearly in both.
 
-**Comparators.** At every rising clock edge the low comparator raises up when v_s + n < vthl + offset, and the high one raises down when v_s + n > vthh + offset. The noise n is drawn afresh for every decision from a normal distribution with the comparator's input-referred noise. The offset is the trip error that a slow ramp finds against the ideal threshold, so it already holds the kickback's mean shift of the threshold net, which the bench also measures on its own for the record. v_s is vreg as the latch sees it, behind one pole with the preamplifier's delay to a ramp t_pre, dv_s/dt = (vreg - v_s) / t_pre. A vreg that moves at a steady rate reaches the latch t_pre late, where t_pre is the group delay of the preamplifier's gain far below its poles, the sum of its time constants. The noise deck reads it from the phase φ of the gain from vreg to the latch's inputs at 1 MHz, t_pre = -φ / (2π · 1 MHz). On the drawn comparator t_pre is 0.66 to 0.82 ns, so a vreg that climbs back at 6 mV/ns is decided 4 to 5 mV low. The 3-dB pole of the same gain (207 to 263 MHz) gives a time constant 0.05 to 0.12 ns shorter, since the latch's input capacitance adds a second pole, and with it the model kept four units at ff_hot where the transistors took five (design notes, loop model).
+**Comparators.** At every rising clock edge the low comparator raises up when v_s + n < vthl + offset, and the high one raises down when v_s + n > vthh + offset. The noise n is drawn afresh for every decision from a normal distribution with the comparator's input-referred noise. The offset is the trip error that a slow ramp finds against the ideal threshold, so it already holds the kickback's mean shift of the threshold net, which the bench also measures on its own for the record. v_s is vreg as the latch sees it, behind one pole with the preamplifier's delay to a ramp t_pre, dv_s/dt = (vreg - v_s) / t_pre. A vreg that moves at a steady rate reaches the latch t_pre late, where t_pre is the group delay of the preamplifier's gain far below its poles, the sum of its time constants. The noise deck reads it from the phase φ of the gain from vreg to the latch's inputs at 1 MHz, t_pre = -φ / (2π · 1 MHz). On the drawn comparator t_pre is 0.66 to 0.82 ns, so a vreg that climbs back at 6 mV/ns is decided 4 to 5 mV low. The 3-dB pole of the same gain (207 to 263 MHz) gives a time constant 0.05 to 0.06 ns shorter, since the latch's input capacitance adds a second pole, and with it the model kept four units at ff_hot where the transistors took five (design notes, loop model).
 
 A decision reaches the register's pin through the output latch and the buffer, and it takes longer the closer v_s + n lies to the trip. The bench measures this time at each corner for both comparators and both directions of the output, at overdrives of 1 to 50 mV, and the model interpolates it in log(overdrive). Below 1 mV it follows the latch's regeneration, t = t_0 + τ ln(v_0 / v), with τ from the three smallest overdrives. The deck stays 1 mV clear of the trip, because a drawn comparator held within about 0.5 mV of it may decide high and low on alternate clocks, and then an input swapped across the trip at every clock need not swap the output (design notes, comparator). The output holds its last decision, so only a swap can be late. The routed register samples up and down at two deadlines after the rising edge, one at its clock gate and one at its flip-flops:
 

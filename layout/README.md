@@ -57,7 +57,7 @@ Magic extracts each finger as its own transistor, so its netlist holds 223 MOS a
 The comparator is drawn by `layout/comparator.tcl`, 65.6 um by 30.1 um. It is DRC and LVS clean, and signoff/alnsmc.toml simulates its extracted netlist (`make extracted` builds the merged netlist for both configurations). From left to right the cell holds the resistor array, the preamplifier pair and the core, which is mirror-symmetric about a vertical axis at x = 52.0 um.
 
 - Resistors. The load resistors are drawn as two 20 um halves each (0.5 um wide rppd, 'bar 0'), in one row at 0.98 um pitch in the order D A B B A D. The A halves meet at the bottom on metal2 and the B halves on metal1, and the dummies are shorted along their length on metal1 and tied to vin, so LVS drops them. The tail resistor is two 22 um halves beside them, vss at the bottom of the first and ptail at the bottom of the second. The schematic has the same halves. Every resistor pad gets a metal1 pad of our own, since the generator's pads without vias are under the minimum area.
-- Preamplifier pair. Twelve two-finger units of 5 um at 0.5 um, abutted on shared ptail columns in the order ABBA ABBA ABBA, with a two-finger dummy at each end whose every terminal is on vss. As in the analog loop's OTA pair, A units (xpa, gate inp) have their gate strip on top and B units (xpb, gate inn) at the bottom. The pair's drains and the loads meet on the an and ap tracks (metal3, 1.6 um apart), which run on to the core at equal length.
+- Preamplifier pair. Twelve two-finger units of 2.5 um at 0.5 um (5 um before V15, design notes, comparator), abutted on shared ptail columns in the order ABBA ABBA ABBA, with a two-finger dummy at each end whose every terminal is on vss. As in the analog loop's OTA pair, A units (xpa, gate inp) have their gate strip on top and B units (xpb, gate inn) at the bottom. The pair's drains and the loads meet on the an and ap tracks (metal3, 1.6 um apart), which run on to the core at equal length.
 - Core. One half (the cell `comparator_half`) is drawn about x = 0 and placed twice, the second copy mirrored, so the left half carries dp, on and onb and the right half dn, op and opb with exactly the same wiring. It has four rows:
 
 | Row | y origin (um) | Devices of one half, from the axis out |
