@@ -6,9 +6,9 @@
 * by about 2 mV, off the threshold net, and its gain divides the latch offset.
 * The resistor tail and loads hold the gain between 3.9 and 5.5 at the five
 * corners without a bias line.
-xrtail1 ptail tmid vss rppd w=0.5u l=22u $ with xrtail2 about 26 uA at tt (41 uA with 13.5 um halves), which pays for the larger latch
+xrtail1 ptail tmid vss rppd w=0.5u l=22u $ with xrtail2 about 24 uA at tt (41 uA with 13.5 um halves), which pays for the larger latch
 xrtail2 tmid vss vss rppd w=0.5u l=22u $ second half, so both tail halves sit in the resistor array
-xpa an inp ptail vss sg13_lv_nmos w=30u l=0.5u ng=12 as=6.45p ad=5.7p ps=40.18u pd=34.56u $ W/L of 60 keeps weak inversion; 15 um2 gives 1.4 mV sigma on the pair, and half the former 60 um cuts the delay that a ramp sees at an and ap from 0.93 to 0.73 ns at tt (extracted)
+xpa an inp ptail vss sg13_lv_nmos w=30u l=0.5u ng=12 as=6.45p ad=5.7p ps=40.18u pd=34.56u $ W/L of 60 keeps weak inversion (V_GS 22 mV below V_t, gm/Id of 26 at tt); 15 um2 gives 1.4 mV sigma on the pair, and half the former 60 um cuts the delay that a ramp sees at an and ap from 0.93 to 0.73 ns at tt (extracted)
 xpb ap inn ptail vss sg13_lv_nmos w=30u l=0.5u ng=12 as=6.45p ad=5.7p ps=40.18u pd=34.56u $ equal to xpa
 xrla1 vin amid vss rppd w=0.5u l=20u $ 40 um with xrla2, gain 4.8 at tt and 3.9 at ss_hot. At ss_hot and 1.14 V the pair keeps 0.27 V against a V_DSsat of 0.14 V at the high edge
 xrla2 amid an vss rppd w=0.5u l=20u $ halves for the common-centroid array
