@@ -270,7 +270,7 @@ own, vref and the documents), M1, M2 and M4 (the coarse-fine mode) are not built
 Review of the drawn comparator and the restated budgets
 -------------------------------------------------------
 
-E1 to E5 came from reading the netlists, the extracted wiring and the CI run after the light-load end
+E1 to E6 came from reading the netlists, the extracted wiring and the CI run after the light-load end
 and the drawn comparator, with block benches and scratch copies of the top-level benches at single
 corners. F1 to F5 came from a reading of the restated current and timing budgets, checked against the
 flow's slacks and the design notes. D4 and M5 are the earlier findings on the register's timing that F1
@@ -394,3 +394,9 @@ completes. The figures in the last column come from the CI run of commit 89fa04c
      - doc/step_down.md (every corner back within 1006 ns) and doc/step_mismatch.md (ss_hot within
        87.0 ns; at ff_hot 9 of 30 samples cycle and 5 end outside the window, which
        signoff/pending holds as step_ff_hot_cycle).
+   * - E6
+     - ff_cold, vref from bare 2 kΩ: margin below 45 degrees; droop's reference and rejection's frozen
+       setting unstated.
+     - serious
+     - Ports tables, interface rules, droop rows and Supply rejection paragraph state them.
+     - Documents only; no bench feeds vref without 1 pF.

@@ -26,7 +26,7 @@ doc/datasheet.md is the datasheet. It holds every row with its limit, worst figu
 |---|---|---|---|---|
 | Return into the dead-zone after the 0.1 to 10 mA step | 100 ns | 61.0 ns | ss_hot | transistors |
 | Array frozen after the step | 200 ns | 63.0 ns | ss_hot | transistors |
-| Droop for the step | 200 mV | 88.5 mV | ss_hot | transistors |
+| Droop for the step, below V_REF | 200 mV | 88.5 mV | ss_hot | transistors |
 | Static \|V_REG − 0.9 V\|, 0.1 to 10 mA, array frozen | 30 mV | 22.9 mV, 0 moves | ff_hot | transistors |
 | Ripple at 5 mA, peak to peak, 200 cycles | 10 mV | 0.031 mV, 0 moves | ff_cold | transistors |
 | Analog loop phase margin, 0.04 mA to full analog current | 45° | 52.3° | ff_cold | extracted analog loop |
@@ -67,7 +67,7 @@ The same rows on the schematics of all three drawn cells (`signoff sim signoff/a
 | Figure | Schematic | Extracted core | Corner |
 |---|---|---|---|
 | Recovery after the 10 mA step | 61.05 ns | 61.00 ns | ss_hot |
-| Droop | 84.75 mV | 88.54 mV | ss_hot |
+| Droop for the step, below V_REF | 84.75 mV | 88.54 mV | ss_hot |
 | Static error | 22.91 mV | 22.91 mV | ff_hot |
 | Phase margin | 53.60 deg | 52.32 deg | ff_cold |
 | Controller current at the top phase | 414.0 µA | 413.4 µA | tt |
@@ -104,7 +104,7 @@ Longer runs are make targets. Each writes its results, failures too, to the docu
 | vin | supply | 1.14 to 1.32 V |
 | vss | supply | ground |
 | vreg | output | 0.9 V, 1 nF external load capacitor |
-| vref | input | 0.9 V reference, from an on-chip ladder (2 kΩ source) |
+| vref | input | 0.9 V reference from an on-chip ladder, 2 kΩ source with at least 1 pF to vss |
 | vthl, vthh | input | dead-zone edges, V_REF − 25 mV and V_REF + 25 mV, each decoupled by 10 pF of MIM inside the IP |
 | clk | input | 500 MHz; the comparators decide on the rising edge and the register shifts on the falling edge |
 | rst_n | input | asynchronous, active low; turns every power unit off |
