@@ -188,4 +188,4 @@ The whole CI run (`.ci/run` on a fresh clone of commit 89fa04c with an empty HOM
 | loop, units, startup, startup_fast, startup_slow, psr | 5 corners | 81 s | 6 s |
 | adaptive | 5 corners (operating points, which print no analysis time) | not counted | |
 
-The planted faults rerun their rows: unit_half_width_model reruns the model bench at ss_hot (172 s), preamplifier_load the edges bench's nominal run at 5 corners (42 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml, signoff/analog_loop.toml, signoff/comparator.toml and signoff/crossings.toml take about a minute together. The CPU times were taken with all eight cores busy: a quiet rerun of the step at tt took 105 s of analysis time where a busy one took 122 s, so runs go faster on a quieter machine. The clocked top-level benches integrate with the trapezoidal rule and a 250 ps step limit, which took about a third off them against gear and 100 ps (design notes, benches). A second CI run, of commit 29ee83e, which changed documents only, took 158.1 minutes of user CPU time and 1.2 of system time (1503 s of wall time): edges took 1872 s, model 1053 s and step 819 s there. A third, of commit 272b6b6, took 143.5 minutes. The same simulations thus land on either side of the 150-minute budget, and signoff/pending holds that as ci_cpu_budget.
+The planted faults rerun their rows: unit_half_width_model reruns the model bench at ss_hot (172 s), preamplifier_load the edges bench's nominal run at 5 corners (42 s), unit_half_width the units bench at ss_hot and register_swap the register's bench. signoff/power_array.toml, signoff/analog_loop.toml, signoff/comparator.toml and signoff/crossings.toml take about a minute together. The CPU times were taken with all eight cores busy: a quiet rerun of the step at tt took 105 s of analysis time where a busy one took 122 s, so runs go faster on a quieter machine. The clocked top-level benches integrate with the trapezoidal rule and a 250 ps step limit, which took about a third off them against gear and 100 ps (design notes, benches). A second CI run, of commit 29ee83e, which changed documents only, took 158.1 minutes of user CPU time and 1.2 of system time (1503 s of wall time): edges took 1872 s, model 1053 s and step 819 s there. A third, of commit 272b6b6, took 143.5 minutes, and a fourth, of commit 3a3dcac on a clean clone with an empty HOME, 161.5 minutes. The same simulations thus land on either side of the 150-minute budget, and signoff/pending holds that as ci_cpu_budget.

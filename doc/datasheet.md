@@ -118,7 +118,7 @@ Rows of our own, from the design reviews:
 
 **Light load.** At 0.1 mA every unit is off, and vreg sits on the analog loop's load line. Near the top of the OTA's range a steered pull-up lifts the pass gate, so vreg sits 13 to 15 mV above V_REF without mismatch, and within 16.4 mV at mean and 3 sigma of the loop's offset at every corner (CI run of commit 89fa04c), against the 20 mV that leaves room for the upper comparator.
 
-**Supply rejection.** The stretch row of 15 dB at 1 MHz is missed at ss_hot (10.2 dB) and ss_cold (10.1 dB) in the CI run of commit 89fa04c. The supply rejection bench freezes the array at the fewest units that hold 5 mA inside the dead-zone, which leaves the pass device near its gate floor at the slow corners, where the loop has little gain left. The figure holds with the array at the fewest units that carry the load, and it is lower with more units frozen at the same load, which the load's history can leave: the pass device is then nearly off and the fully on units couple vin to vreg.
+**Supply rejection.** The stretch row of 15 dB at 1 MHz is missed at ss_hot (10.2 dB) and ss_cold (10.1 dB) in the CI run of commit 89fa04c. The supply rejection bench freezes the array at the fewest units that hold 5 mA inside the dead-zone, which leaves the pass device near its gate floor at the slow corners, where the loop has little gain left. The figure holds at that setting only: the load's history can leave more units frozen at the same load, and the pass device is then nearly off, the fully on units couple vin to vreg, and the rejection is lower.
 
 **Open rows.** Rows marked pending in the table are open items of the project, and their figures are the best so far. The controller draws 413.4 µA at tt against 400 µA at the top of the analog range (6.55 mA with every unit off), where the analog loop's adaptive sink carries most of its load-dependent current; at 0.1 and 10 mA it draws 330.3 and 347.9 µA. The other is the delay from the falling clock edge to a unit's gate, which a design review held to 0.3 ns before the register was routed. With the routed register's 0.917 ns in the transistor runs it is 0.97 to 1.00 ns, so a unit switches just before the next rising edge, which is what the flow's output constraint holds.
 
